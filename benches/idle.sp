@@ -1,0 +1,31 @@
+idle: supply current with no input, whole circuit
+.include spice/arcwake_comparator.spice
+.include spice/arcwake_afe.spice
+.include benches/board.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vboard vboard 0 {vdd}
+
+* IP AT THE RESET CODE
+xafe vdd 0 rfin vref dout sel4 sel3 sel2 sel1 sel0 arcwake_afe
+xsel4 sel4 0 board_sel level={vdd}
+xsel3 sel3 0 board_sel level=0
+xsel2 sel2 0 board_sel level=0
+xsel1 sel1 0 board_sel level=0
+xsel0 sel0 0 board_sel level=0
+
+* BOARD
+xcext vref 0 board_cext
+xload dout vboard 0 board_dout
+rgen rfin 0 50
+
+* The current is averaged over a transient because a failed operating point would pass unseen.
+.control
+set num_threads=1
+tran 10u 4m
+meas tran isupply avg i(vdd) from=2m to=4m
+let ivdd_na = -isupply * 1e9
+echo "ivdd_na = $&ivdd_na"
+.endc
+.end

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+BIT_TIME = 1e-3
+BIT_COUNT = 16
+SAMPLE_AT = 0.75
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Columns written with wr_singlescale: time, v(dout), v(env), v(vdd)."""
+    if not os.path.isfile(path):
+        raise WaveformError(f"no waveform file {path}")
+    time, dout, env, vdd = [], [], [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise WaveformError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                values = None
+            if values is None or not all(math.isfinite(value) for value in values):
+                raise WaveformError(f"{path}:{number}: unparsed line {line.strip()!r}")
+            if time and values[0] <= time[-1]:
+                raise WaveformError(f"{path}:{number}: time does not increase")
+            time.append(values[0])
+            dout.append(values[1])
+            env.append(values[2])
+            vdd.append(values[3])
+    if len(time) < 100:
+        raise WaveformError(f"{path}: only {len(time)} points")
+    return time, dout, env, vdd
+
+
+def value_at(time, values, instant):
+    """Linear interpolation; the instant must lie inside the record."""
+    if instant < time[0] or instant > time[-1]:
+        raise WaveformError(f"{instant:.6g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (instant - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def first_crossing(time, values, levels, start, stop, rising):
+    """First time in [start, stop] at which values cross levels in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        if time[index - 1] > stop:
+            break
+        before = values[index - 1] - levels[index - 1]
+        after = values[index] - levels[index]
+        crossed = before < 0 <= after if rising else before > 0 >= after
+        if crossed:
+            share = before / (before - after)
+            instant = time[index - 1] + share * (time[index] - time[index - 1])
+            if start <= instant <= stop:
+                return instant
+    return None
+
+
+def decode(time, dout, env, vdd):
+    peak = max(env)
+    if peak <= 0:
+        raise WaveformError("no carrier envelope in the record")
+    half = [peak / 2] * len(time)
+    packet_start = first_crossing(time, env, half, time[0], time[-1], rising=True)
+    if packet_start is None:
+        raise WaveformError("the envelope never rises")
+    if packet_start + BIT_COUNT * BIT_TIME > time[-1] + 1e-9:
+        raise WaveformError("the record ends before the last bit")
+
+    sent, received = [], []
+    for bit in range(BIT_COUNT):
+        middle = packet_start + (bit + 0.5) * BIT_TIME
+        sample = packet_start + (bit + SAMPLE_AT) * BIT_TIME
+        sent.append(1 if value_at(time, env, middle) > peak / 2 else 0)
+        level = value_at(time, vdd, sample) / 2
+        received.append(1 if value_at(time, dout, sample) > level else 0)
+
+    threshold = [supply / 2 for supply in vdd]
+    rise_delays, fall_delays = [], []
+    previous = 0
+    for bit, value in enumerate(sent):
+        if value != previous:
+            edge = packet_start + bit * BIT_TIME
+            crossing = first_crossing(time, dout, threshold, edge, edge + BIT_TIME, rising=value == 1)
+            delay = BIT_TIME if crossing is None else crossing - edge
+            (rise_delays if value == 1 else fall_delays).append(delay)
+        previous = value
+
+    errors = sum(1 for a, b in zip(sent, received) if a != b)
+    return {
+        "sent": sent,
+        "received": received,
+        "bit_errors": errors,
+        "t_rise_max_us": max(rise_delays) * 1e6 if rise_delays else None,
+        "t_fall_max_us": max(fall_delays) * 1e6 if fall_delays else None,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = decode(*read_waveform(os.path.join(folder, "packet.txt")))
+    except WaveformError as error:
+        print(f"packet: {error}", file=sys.stderr)
+        return 1
+    print("bits sent     " + "".join(map(str, result["sent"])))
+    print("bits received " + "".join(map(str, result["received"])))
+    print(f"bit_errors = {result['bit_errors']}")
+    for name in ("t_rise_max_us", "t_fall_max_us"):
+        if result[name] is None:
+            print(f"packet: the packet has no {name[2:6]} edge", file=sys.stderr)
+            return 1
+        print(f"{name} = {result[name]:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

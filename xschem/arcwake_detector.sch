@@ -1,0 +1,165 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=RFIN}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=VREF}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=OUTAMP}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=VBP}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=VBN}
+T {I_DET SOURCES} -100 -470 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -60 -370 0 0 {name=MDET1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 -400 2 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 -370 0 0 {name=l2 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -40 -340 2 0 {name=l3 sig_type=std_logic lab=X}
+C {lab_pin.sym} -40 -370 2 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -370 0 0 {name=MDET2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 -400 2 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 60 -370 0 0 {name=l6 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 100 -340 2 0 {name=l7 sig_type=std_logic lab=X}
+C {lab_pin.sym} 100 -370 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -370 0 0 {name=MDET3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -400 2 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 200 -370 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 240 -340 2 0 {name=l11 sig_type=std_logic lab=X}
+C {lab_pin.sym} 240 -370 2 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -370 0 0 {name=MDET4 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 -400 2 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 340 -370 0 0 {name=l14 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 380 -340 2 0 {name=l15 sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 -370 2 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -370 0 0 {name=MDET5 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -400 2 0 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 -370 0 0 {name=l18 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 520 -340 2 0 {name=l19 sig_type=std_logic lab=X}
+C {lab_pin.sym} 520 -370 2 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -370 0 0 {name=MDET6 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -400 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -370 0 0 {name=l22 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 660 -340 2 0 {name=l23 sig_type=std_logic lab=X}
+C {lab_pin.sym} 660 -370 2 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -370 0 0 {name=MDET7 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -400 2 0 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 -370 0 0 {name=l26 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 800 -340 2 0 {name=l27 sig_type=std_logic lab=X}
+C {lab_pin.sym} 800 -370 2 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -370 0 0 {name=MDET8 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 -400 2 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 -370 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 940 -340 2 0 {name=l31 sig_type=std_logic lab=X}
+C {lab_pin.sym} 940 -370 2 0 {name=l32 sig_type=std_logic lab=VDD}
+T {unit sources of the bias interface, 8 x 0.5 nA = I_det} -100 -300 0 0 0.25 0.25 {}
+T {RECTIFIER} -100 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -110 2 0 {name=l33 sig_type=std_logic lab=X}
+C {lab_pin.sym} -20 -80 0 0 {name=l34 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 -50 2 0 {name=l35 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} 20 -80 2 0 {name=l36 sig_type=std_logic lab=VSS}
+T {M1, L = 1 keeps g_m1 R_o near 80, W L = 20 um^2 for flicker} 60 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -80 0 0 {name=CO model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 -110 2 0 {name=l37 sig_type=std_logic lab=X}
+C {lab_pin.sym} 560 -50 2 0 {name=l38 sig_type=std_logic lab=VSS}
+T {C_o, output pole 1.11 kHz at slow (1.04 kHz with the resistor TC)} 600 -110 0 0 0.25 0.25 {}
+T {FOLLOWER} 1000 -180 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -80 0 0 {name=M2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 -110 2 0 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -80 0 0 {name=l40 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1060 -50 2 0 {name=l41 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1060 -80 2 0 {name=l42 sig_type=std_logic lab=VSS}
+T {M2, small gate load on X, its noise is divided by g_m1 R_o} 1100 -110 0 0 0.25 0.25 {}
+T {I_FOL SINKS} 1000 50 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 150 0 0 {name=MFOL1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 120 2 0 {name=l43 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1020 150 0 0 {name=l44 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1060 180 2 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 150 2 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 150 0 0 {name=MFOL2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 120 2 0 {name=l47 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1160 150 0 0 {name=l48 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1200 180 2 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 150 2 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 150 0 0 {name=MFOL3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 120 2 0 {name=l51 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1300 150 0 0 {name=l52 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1340 180 2 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1340 150 2 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 150 0 0 {name=MFOL4 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 120 2 0 {name=l55 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1440 150 0 0 {name=l56 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1480 180 2 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 150 2 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MFOL5 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 120 2 0 {name=l59 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1580 150 0 0 {name=l60 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1620 180 2 0 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 150 2 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 150 0 0 {name=MFOL6 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 120 2 0 {name=l63 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 1720 150 0 0 {name=l64 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1760 180 2 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 150 2 0 {name=l66 sig_type=std_logic lab=VSS}
+T {unit sinks of the bias interface, 6 x 0.5 nA = I_fol} 1000 220 0 0 0.25 0.25 {}
+T {FEEDBACK AND BYPASS} -100 300 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 420 0 0 {name=RFB1 W=0.35 L=1770 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 390 2 0 {name=l67 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 0 450 2 0 {name=l68 sig_type=std_logic lab=FB1}
+C {lab_pin.sym} -20 420 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 140 420 0 0 {name=RFB2 W=0.35 L=1770 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 140 390 2 0 {name=l70 sig_type=std_logic lab=FB1}
+C {lab_pin.sym} 140 450 2 0 {name=l71 sig_type=std_logic lab=FB2}
+C {lab_pin.sym} 120 420 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 280 420 0 0 {name=RFB3 W=0.35 L=1770 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 390 2 0 {name=l73 sig_type=std_logic lab=FB2}
+C {lab_pin.sym} 280 450 2 0 {name=l74 sig_type=std_logic lab=FB3}
+C {lab_pin.sym} 260 420 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 420 0 0 {name=RFB4 W=0.35 L=1770 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 390 2 0 {name=l76 sig_type=std_logic lab=FB3}
+C {lab_pin.sym} 420 450 2 0 {name=l77 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 400 420 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {R_fb = 4 x 1770 um at W = 0.35, 52 MOhm at tt for a follower gain of 0.7 and R_fb C_ext of 2.1 to 2.8 s} -100 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 420 0 0 {name=CBYP model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {lab_pin.sym} 640 390 2 0 {name=l79 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 640 450 2 0 {name=l80 sig_type=std_logic lab=VSS}
+T {RF bypass on M1 gate, 2.06 pF at cap low against 1.5 nH to C_ext} 680 390 0 0 0.25 0.25 {}
+T {ESTIMATED WIRE LOADS} -100 560 0 0 0.4 0.4 {}
+C {capa.sym} 0 680 0 0 {name=CwX m=1 value=15f}
+C {lab_pin.sym} 0 650 2 0 {name=l81 sig_type=std_logic lab=X}
+C {lab_pin.sym} 0 710 2 0 {name=l82 sig_type=std_logic lab=VSS}
+T {estimated wire load} 20 720 0 0 0.2 0.2 {}
+C {capa.sym} 160 680 0 0 {name=CwOUTAMP m=1 value=20f}
+C {lab_pin.sym} 160 650 2 0 {name=l83 sig_type=std_logic lab=OUTAMP}
+C {lab_pin.sym} 160 710 2 0 {name=l84 sig_type=std_logic lab=VSS}
+T {estimated wire load} 180 720 0 0 0.2 0.2 {}
+C {capa.sym} 320 680 0 0 {name=CwVREF m=1 value=18f}
+C {lab_pin.sym} 320 650 2 0 {name=l85 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 320 710 2 0 {name=l86 sig_type=std_logic lab=VSS}
+T {estimated wire load} 340 720 0 0 0.2 0.2 {}
+C {capa.sym} 480 680 0 0 {name=CwRFIN m=1 value=2f}
+C {lab_pin.sym} 480 650 2 0 {name=l87 sig_type=std_logic lab=RFIN}
+C {lab_pin.sym} 480 710 2 0 {name=l88 sig_type=std_logic lab=VSS}
+T {estimated wire load} 500 720 0 0 0.2 0.2 {}
+C {capa.sym} 640 680 0 0 {name=CwVBP m=1 value=10f}
+C {lab_pin.sym} 640 650 2 0 {name=l89 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 640 710 2 0 {name=l90 sig_type=std_logic lab=VSS}
+T {estimated wire load} 660 720 0 0 0.2 0.2 {}
+C {capa.sym} 800 680 0 0 {name=CwVBN m=1 value=8f}
+C {lab_pin.sym} 800 650 2 0 {name=l91 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 800 710 2 0 {name=l92 sig_type=std_logic lab=VSS}
+T {estimated wire load} 820 720 0 0 0.2 0.2 {}
+C {capa.sym} 960 680 0 0 {name=CwFB1 m=1 value=2f}
+C {lab_pin.sym} 960 650 2 0 {name=l93 sig_type=std_logic lab=FB1}
+C {lab_pin.sym} 960 710 2 0 {name=l94 sig_type=std_logic lab=VSS}
+T {estimated wire load} 980 720 0 0 0.2 0.2 {}
+C {capa.sym} 1120 680 0 0 {name=CwFB2 m=1 value=2f}
+C {lab_pin.sym} 1120 650 2 0 {name=l95 sig_type=std_logic lab=FB2}
+C {lab_pin.sym} 1120 710 2 0 {name=l96 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1140 720 0 0 0.2 0.2 {}
+C {capa.sym} 1280 680 0 0 {name=CwFB3 m=1 value=2f}
+C {lab_pin.sym} 1280 650 2 0 {name=l97 sig_type=std_logic lab=FB3}
+C {lab_pin.sym} 1280 710 2 0 {name=l98 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1300 720 0 0 0.2 0.2 {}
+T {0.1 fF per um of half-perimeter route plus 1 fF per via stack, 2 fF on a net of fewer than three devices} -100 780 0 0 0.25 0.25 {}

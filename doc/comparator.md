@@ -1,0 +1,72 @@
+# Comparator and trim ladder
+
+The comparator decides whether OUTAMP (INN) lies below VREF (INP) by more than a threshold of about 3 mV. Its threshold is moved by the voltage between the n-wells of its two input devices, which the trim ladder sets from the code on SEL[4:0]. DOUT is high while a carrier is present.
+
+## Circuit
+
+arcwake_comp_pair holds the PMOS input pair, four fingers of pfet_01v8 (W 50, L 0.5) per side with two dummies in each well. The well of the INP device is WP and the well of the INN device is WN. Raising a well raises that device's threshold by (n_p - 1) times the step, with n_p - 1 near 0.25, so the comparator threshold moves by about a quarter of WP - WN.
+
+arcwake_comp_stage contains the rest:
+
+- a tail of six unit sources on VBP (3 nA),
+- PMOS cascodes with their gates on VSS, which keep the wide pair's drains off the gain node LN and need no bias,
+- an NMOS mirror load (W 10, L 4) and a small clamp diode on LN (1/40 of the mirror), which set the first-stage gain near 30 and keep LN within 0.1 V above balance, so the stage recovers quickly from saturation,
+- a second stage, one small lvt NMOS against three unit sources (1.5 nA), whose output X swings rail to rail,
+- a current-starved stage (one unit source, one unit sink, 0.5 nA) whose limiting devices are bypassed once the buffer has switched, so its output snaps through the buffer's threshold,
+- a buffer of two inverters that drives DOUT.
+
+arcwake_ladder is a string of 32 res_xhigh_po units (W 0.35, L 152, 1.12 MOhm each) from VDD, carried by four unit sinks on VBN (2 nA). Its taps therefore lie 2.24 mV apart within 72 mV of VDD. A five-level tree of PMOS pass devices puts tap SEL on WP (tap 0 is the bottom of the string), and WN is fixed at tap 19. Each select line has its own inverter for its complement. Because the ladder's resistors are the reference resistor's type and its current is a reference current, the step follows n V_T ln K and not the resistor corner.
+
+At the reset code 10000b WP sits three taps below WN, which with the pair's own systematic offset puts the threshold 3.5 mV below INP at tt.
+
+## Ports
+
+| cell | ports, in order |
+|---|---|
+| arcwake_comp_pair | TAIL INP INN DP DN WP WN |
+| arcwake_comp_stage | VDD VSS TAIL DP DN VBP VBN OUT |
+| arcwake_ladder | VDD VSS VBN SEL4 SEL3 SEL2 SEL1 SEL0 WP WN |
+
+spice/arcwake_comparator.spice joins the pair and the stage and was not changed.
+
+## Currents
+
+| branch | current at tt |
+|---|---|
+| tail | 3 nA |
+| second stage, DOUT high | 1.5 nA |
+| second stage, DOUT low | leakage |
+| starved stage and buffer, static | 1 to 3 pA |
+| ladder | 2 nA |
+
+The starved stage and the buffer draw current only on an edge. A rising edge of DOUT takes 0.47 to 0.57 pC from VDD including the 0.4 pF load, a falling edge 0.01 to 0.09 pC.
+
+The stated maximum load on DOUT is one sky130_fd_sc_hd__inv_1 and 0.4 pF (board_dout).
+
+## Results
+
+All figures come from the schematic with the bias cell arcwake_bias and INP held at 0.3 V, in `signoff sim signoff/arcwake.toml BENCH --corner X`. Thresholds, ranges and steps are in mV, delays in us.
+
+| bench | figure | tt | slow | fast |
+|---|---|---|---|---|
+| offset (30 samples) | vos_mv sigma | 1.14 | not run | not run |
+| offset (no mismatch) | threshold at 10000b, vtrip_mv | -3.49 | -3.21 | -4.23 |
+| trim | vth_reset_mv | -3.54 | -3.26 | -4.25 |
+| trim | range_low_mv | 9.63 | 8.98 | 11.07 |
+| trim | range_high_mv | 8.92 | 8.31 | 10.25 |
+| trim | step_max_mv | 0.63 | 0.64 | 0.76 |
+| trim | step_min_mv | 0.57 | 0.47 | 0.63 |
+| trim | v_tail_headroom_mv | 312 | 169 | 486 |
+| delay | t_rise_us | 92.6 | 119.7 | 80.7 |
+| delay | t_fall_us | 84.0 | 92.9 | 82.3 |
+| delay | t_delay_us | 92.6 | 119.7 | 82.3 |
+
+The offset and trim benches read the threshold on downward ramps (2 and 2.5 mV/ms), so it includes about 0.2 mV of lag. The delay bench cancels the lag by averaging a downward and an upward ramp.
+
+## Caveats
+
+- The worst delay is the rising edge at the slow corner (120 us against 150 us). LN is clamped above balance only, so on that edge the mirror device first has to leave triode.
+- The wide pair puts about 160 fF on each of INP and INN (gate capacitance at the tt operating point, mostly to the well). The detector's follower drives INN and C_ext holds INP.
+- The benches hold INP at 0.3 V. Operating points with INP = INN at 0.13 V (ff, 1.3 V, 70 C), 0.2 V (tt) and 0.27 V (ss, 1.1 V, 0 C), closer to the detector's VREF, left the pair 0.20 to 0.25 V of V_SD, so it stays saturated behind the cascodes.
+- ngspice drops the temperature coefficient of res_xhigh_po. The step depends on the product of the ladder resistance and the reference current, in which the coefficient cancels, so the trim figures should hold with it.
+- The mismatch run is at tt only, and the crossings of the corners (slow and cold, fast and hot at 1.1 V) were not run for these blocks.
