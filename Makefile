@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := arcwake_bias arcwake_detector arcwake_comp_pair arcwake_comp_stage arcwake_ladder
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/arcwake.toml
-PACKET_LOG := build/signoff/arcwake.sim.packet/spec/packet/tt/run.log
+PACKET_LOG := build/signoff/arcwake.sim.packet/spec/packet/tt/post.log
 
 .PHONY: all netlists packet check test clean
 

@@ -15,6 +15,10 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
+* START-UP LATCH RELEASED
+* The latch has an unstable balance point that an operating point can land on.
+.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
+
 * BOARD
 xcext vref 0 board_cext
 xload dout vboard 0 board_dout
@@ -23,6 +27,8 @@ rgen rfin 0 50
 * The current is averaged over a transient because a failed operating point would pass unseen.
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rings in the currents of capacitive nodes.
+option method=gear
 tran 10u 4m
 meas tran isupply avg i(vdd) from=2m to=4m
 let ivdd_na = -isupply * 1e9

@@ -17,6 +17,10 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
+* START-UP LATCH RELEASED
+* The latch has an unstable balance point that an operating point can land on.
+.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
+
 * BOARD
 xcext vref 0 board_cext
 xload dout vboard 0 board_dout
@@ -30,7 +34,10 @@ rgen gen rfin 50
 .control
 set num_threads=1
 set wr_singlescale
-tran 1u 17m 0 50n
+* Gear integration, because the trapezoidal rule rings on the stiff RF pin and reads the step
+* 4% high even at 50 ns. With Gear the step moves 0.2% from 200 ns to 50 ns.
+option method=gear
+tran 1u 17m 0 200n
 linearize v(dout) v(env) v(vdd)
 wrdata packet.txt v(dout) v(env) v(vdd)
 .endc

@@ -23,6 +23,8 @@ rgen rfin 0 50
 
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rings in the currents of capacitive nodes.
+option method=gear
 set wr_singlescale
 tran 1m 8 0 20m
 wrdata settle.txt v(vref)

@@ -31,6 +31,8 @@ bmid mid 0 v = v(vdd) / 2
 
 .control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rings in the currents of capacitive nodes.
+option method=gear
 set wr_singlescale
 tran 1u 10m
 let i_vbp_na = i(vobserve_p) * 1e9

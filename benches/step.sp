@@ -17,6 +17,10 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
+* START-UP LATCH RELEASED
+* The latch has an unstable balance point that an operating point can land on.
+.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
+
 * BOARD
 xcext vref 0 board_cext
 xload dout vboard 0 board_dout
@@ -36,14 +40,17 @@ meas ac cg_gain max gain_cg from=30 to=300
 set cg_value = "$&cg_gain"
 
 * step after 5 ms of carrier
-tran 20n 5.5m 0 50n
+* Gear integration, because the trapezoidal rule rings on the stiff RF pin and reads the step
+* 4% high even at 50 ns. With Gear the step moves 0.2% from 200 ns to 50 ns.
+option method=gear
+tran 100n 5.5m 0 200n
 meas tran vt find v(thermal) at=0
 let drop = v(vref) - v(xafe.outamp)
 meas tran rest avg drop from=0.1m to=0.5m
 meas tran loaded avg drop from=5.4m to=5.5m
 let vstep_mv = (loaded - rest) * 1e3
-meas tran pin_amp max v(rfin) from=5m to=5.5m
-let law_mv = $cg_value * pin_amp * pin_amp / (4 * vt) * 1e3
+meas tran pin_rms rms v(rfin) from=5m to=5.5m
+let law_mv = $cg_value * 2 * pin_rms * pin_rms / (4 * vt) * 1e3
 let law_ratio = vstep_mv / law_mv
 echo "vstep_mv = $&vstep_mv"
 echo "law_mv = $&law_mv"

@@ -38,8 +38,9 @@ let period = 4.5m
 let thresholds = vector(32)
 
 * A failed measure keeps its old value, so every trip time is cleared first and checked to lie
-* inside its own period. A missed trip is written as 1 V, which no row can pass.
+* inside its own period. A missed trip withholds every figure, so the rows get no value.
 let code = 0
+let missed = 0
 while code < 32
   let start = code * period
   let stop = start + period
@@ -50,7 +51,7 @@ while code < 32
     let thresholds[code] = (vtrip - 0.3) * 1000
   else
     echo "no trip at code $&code"
-    let thresholds[code] = 1000
+    let missed = missed + 1
   end
   let code = code + 1
 end
@@ -67,14 +68,18 @@ meas tran vsink avg v(xladder.t0) from=72.1m to=72.4m
 let i_supply_na = -isupply * 1e9
 let v_tail_headroom_mv = (v(vdd)[0] - vtail) * 1000
 let v_sink_headroom_mv = vsink * 1000
-print thresholds
-print vth_reset_mv
-print range_low_mv
-print range_high_mv
-print step_max_mv
-print step_min_mv
-print v_tail_headroom_mv
-print v_sink_headroom_mv
-print i_supply_na
+if missed = 0
+  print thresholds
+  print vth_reset_mv
+  print range_low_mv
+  print range_high_mv
+  print step_max_mv
+  print step_min_mv
+  print v_tail_headroom_mv
+  print v_sink_headroom_mv
+  print i_supply_na
+else
+  echo "trim: $&missed codes did not trip, so no figure is given"
+end
 .endc
 .end
