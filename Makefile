@@ -33,7 +33,7 @@ packet: netlists
 check: netlists test
 	signoff run $(CONFIG)
 
-test:
+test: netlists
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 clean:

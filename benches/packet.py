@@ -1,50 +1,24 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
+
+from records import RecordError, read_columns
 
 BIT_TIME = 1e-3
 BIT_COUNT = 16
 SAMPLE_AT = 0.75
 
 
-class WaveformError(Exception):
-    pass
-
-
 def read_waveform(path):
     """Columns written with wr_singlescale: time, v(dout), v(env), v(vdd)."""
-    if not os.path.isfile(path):
-        raise WaveformError(f"no waveform file {path}")
-    time, dout, env, vdd = [], [], [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise WaveformError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                values = None
-            if values is None or not all(math.isfinite(value) for value in values):
-                raise WaveformError(f"{path}:{number}: unparsed line {line.strip()!r}")
-            if time and values[0] <= time[-1]:
-                raise WaveformError(f"{path}:{number}: time does not increase")
-            time.append(values[0])
-            dout.append(values[1])
-            env.append(values[2])
-            vdd.append(values[3])
-    if len(time) < 100:
-        raise WaveformError(f"{path}: only {len(time)} points")
+    time, (dout, env, vdd) = read_columns(path, 3, least=100)
     return time, dout, env, vdd
 
 
 def value_at(time, values, instant):
     """Linear interpolation; the instant must lie inside the record."""
     if instant < time[0] or instant > time[-1]:
-        raise WaveformError(f"{instant:.6g} s lies outside the record")
+        raise RecordError(f"{instant:.6g} s lies outside the record")
     low, high = 0, len(time) - 1
     while high - low > 1:
         middle = (low + high) // 2
@@ -78,13 +52,13 @@ def first_crossing(time, values, levels, start, stop, rising):
 def decode(time, dout, env, vdd):
     peak = max(env)
     if peak <= 0:
-        raise WaveformError("no carrier envelope in the record")
+        raise RecordError("no carrier envelope in the record")
     half = [peak / 2] * len(time)
     packet_start = first_crossing(time, env, half, time[0], time[-1], rising=True)
     if packet_start is None:
-        raise WaveformError("the envelope never rises")
+        raise RecordError("the envelope never rises")
     if packet_start + BIT_COUNT * BIT_TIME > time[-1] + 1e-9:
-        raise WaveformError("the record ends before the last bit")
+        raise RecordError("the record ends before the last bit")
 
     sent, received = [], []
     for bit in range(BIT_COUNT):
@@ -119,7 +93,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = decode(*read_waveform(os.path.join(folder, "packet.txt")))
-    except WaveformError as error:
+    except RecordError as error:
         print(f"packet: {error}", file=sys.stderr)
         return 1
     print("bits sent     " + "".join(map(str, result["sent"])))

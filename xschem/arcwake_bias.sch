@@ -325,31 +325,31 @@ C {lab_pin.sym} 200 1430 0 1 {name=l323 sig_type=std_logic lab=VDD}
 T {C1-C4: 38.5 x 38.5 um each, 12 pF in all, puts the VBP pole near 0.4 kHz at fast (0.2 kHz at slow) to cut the core's noise} -400 1480 0 0 0.2 0.2 {}
 T {the M3 plate is on VDD, so VBP follows the supply} -400 1505 0 0 0.2 0.2 {}
 T {WIRE LOADS} -600 1600 0 0 0.5 0.5 {}
-C {capa.sym} -400 1750 0 0 {name=Cw_vbp m=1 value=75f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -400 1750 0 0 {name=Cw_vbp m=1 value=75f}
 C {lab_pin.sym} -400 1720 0 1 {name=l328 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} -400 1780 0 1 {name=l329 sig_type=std_logic lab=VSS}
-C {capa.sym} -200 1750 0 0 {name=Cw_vbn m=1 value=53f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 1750 0 0 {name=Cw_vbn m=1 value=53f}
 C {lab_pin.sym} -200 1720 0 1 {name=l331 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} -200 1780 0 1 {name=l332 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 1750 0 0 {name=Cw_res_top m=1 value=44f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 1750 0 0 {name=Cw_res_top m=1 value=44f}
 C {lab_pin.sym} 0 1720 0 1 {name=l334 sig_type=std_logic lab=RES_TOP}
 C {lab_pin.sym} 0 1780 0 1 {name=l335 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 1750 0 0 {name=Cw_res_mid1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 200 1750 0 0 {name=Cw_res_mid1 m=1 value=2f}
 C {lab_pin.sym} 200 1720 0 1 {name=l337 sig_type=std_logic lab=RES_MID1}
 C {lab_pin.sym} 200 1780 0 1 {name=l338 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 1750 0 0 {name=Cw_res_mid2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 1750 0 0 {name=Cw_res_mid2 m=1 value=2f}
 C {lab_pin.sym} 400 1720 0 1 {name=l340 sig_type=std_logic lab=RES_MID2}
 C {lab_pin.sym} 400 1780 0 1 {name=l341 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 1750 0 0 {name=Cw_sense m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 1750 0 0 {name=Cw_sense m=1 value=8f}
 C {lab_pin.sym} 600 1720 0 1 {name=l343 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 600 1780 0 1 {name=l344 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 1750 0 0 {name=Cw_sense_tail m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 1750 0 0 {name=Cw_sense_tail m=1 value=2f}
 C {lab_pin.sym} 800 1720 0 1 {name=l346 sig_type=std_logic lab=SENSE_TAIL}
 C {lab_pin.sym} 800 1780 0 1 {name=l347 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 1750 0 0 {name=Cw_start m=1 value=7f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 1750 0 0 {name=Cw_start m=1 value=7f}
 C {lab_pin.sym} 1000 1720 0 1 {name=l349 sig_type=std_logic lab=START}
 C {lab_pin.sym} 1000 1780 0 1 {name=l350 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 1750 0 0 {name=Cw_start_n m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1200 1750 0 0 {name=Cw_start_n m=1 value=5f}
 C {lab_pin.sym} 1200 1720 0 1 {name=l352 sig_type=std_logic lab=START_N}
 C {lab_pin.sym} 1200 1780 0 1 {name=l353 sig_type=std_logic lab=VSS}
 T {estimated wire load: 0.1 fF per um of half-perimeter with the net's devices in a row, 1 fF per via stack,} -400 1820 0 0 0.2 0.2 {}

@@ -162,33 +162,33 @@ C {lab_pin.sym} 520 730 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 700 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {WIRE LOADS} 1000 -900 0 0 0.5 0.5 {}
 T {estimated wire load: 0.1 fF per um of half-perimeter of the net devices side by side, 1 fF per via stack, 2 fF below three devices. TAIL, DP and DN count the pair as well} 1000 -850 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -700 0 0 {name=Cw_tail m=1 value=56f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 -700 0 0 {name=Cw_tail m=1 value=56f}
 C {lab_pin.sym} 1000 -730 0 1 {name=l101 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1000 -670 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {capa.sym} 1150 -700 0 0 {name=Cw_dp m=1 value=29f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1150 -700 0 0 {name=Cw_dp m=1 value=29f}
 C {lab_pin.sym} 1150 -730 0 1 {name=l103 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1150 -670 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {capa.sym} 1300 -700 0 0 {name=Cw_dn m=1 value=29f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1300 -700 0 0 {name=Cw_dn m=1 value=29f}
 C {lab_pin.sym} 1300 -730 0 1 {name=l105 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1300 -670 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {capa.sym} 1450 -700 0 0 {name=Cw_lp m=1 value=9f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1450 -700 0 0 {name=Cw_lp m=1 value=9f}
 C {lab_pin.sym} 1450 -730 0 1 {name=l107 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 1450 -670 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 -700 0 0 {name=Cw_ln m=1 value=9f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1600 -700 0 0 {name=Cw_ln m=1 value=9f}
 C {lab_pin.sym} 1600 -730 0 1 {name=l109 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1600 -670 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {capa.sym} 1750 -700 0 0 {name=Cw_x m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1750 -700 0 0 {name=Cw_x m=1 value=8f}
 C {lab_pin.sym} 1750 -730 0 1 {name=l111 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1750 -670 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 1900 -700 0 0 {name=Cw_a m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1900 -700 0 0 {name=Cw_a m=1 value=5f}
 C {lab_pin.sym} 1900 -730 0 1 {name=l113 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1900 -670 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {capa.sym} 2050 -700 0 0 {name=Cw_y m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2050 -700 0 0 {name=Cw_y m=1 value=5f}
 C {lab_pin.sym} 2050 -730 0 1 {name=l115 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2050 -670 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 2200 -700 0 0 {name=Cw_b m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2200 -700 0 0 {name=Cw_b m=1 value=5f}
 C {lab_pin.sym} 2200 -730 0 1 {name=l117 sig_type=std_logic lab=B}
 C {lab_pin.sym} 2200 -670 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 2350 -700 0 0 {name=Cw_z m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2350 -700 0 0 {name=Cw_z m=1 value=6f}
 C {lab_pin.sym} 2350 -730 0 1 {name=l119 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2350 -670 0 1 {name=l120 sig_type=std_logic lab=VSS}
