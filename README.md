@@ -15,7 +15,40 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), in the CI run of commit 7f7d781: `make check` on a clean clone, which ran `signoff run signoff/arcwake.toml` at the three corners. That run ended SIGNOFF OPEN, with only the rows of signoff/pending failing. No figure here comes from an extracted layout or from the model.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| supply current, no input (idle) | at most 40 nA | 16.0 nA | 12.4 nA | 22.2 nA |
+| rectified step, 5 mV at 1 MHz (step) | at least 3 mV | 13.6 mV | 15.9 mV | 10.8 mV |
+| 868 MHz over 1 MHz rectified current (rf868) | at least 0.7 | 1.018 | 1.018 | 1.017 |
+| sensitivity estimate (noise) | at most 6 mV | 4.09 mV | 3.68 mV | 4.74 mV |
+| packet bit errors, 16 bits at 7 mV (packet) | 0 | 0 | 0 | 0 |
+| offset sigma, 30 samples (offset) | at most 2 mV | 1.14 mV | | |
+| trim range below the reset threshold (trim) | at least 6 mV | 9.63 mV | 8.98 mV | 11.07 mV |
+| trim range above the reset threshold (trim) | at least 6 mV | 8.92 mV | 8.31 mV | 10.25 mV |
+| largest trim step (trim) | at most 1 mV | 0.63 mV | 0.64 mV | 0.76 mV |
+| reference start-up (startup) | at most 5 ms | 1.89 ms | 2.58 ms | 1.35 ms |
+| detector start-up with C_ext (settle) | at most 5 s | 0.85 s | 1.54 s | 0.40 s |
+| detector loop phase margin (loop) | at least 45 deg | 90.9 deg | 90.8 deg | 91.1 deg |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| comparator delay to 1.5 mV final overdrive (delay) | at most 150 us | 93 us | 120 us | 82 us |
+| latest DOUT rise in the packet (packet) | at most 300 us | 75 us | 96 us | 61 us |
+| latest DOUT fall in the packet (packet) | at most 600 us | 211 us | 290 us | 147 us |
+| bias noise at M1's gate (noise) | at most 20 uV | 13.9 uV | 12.4 uV | 16.3 uV |
+| follower gain X to OUTAMP (loop) | at least 0.6 | 0.707 | 0.708 | 0.701 |
+| detector output pole (loop) | at least 1 kHz | 1.55 kHz | 1.11 kHz | 2.31 kHz |
+| g_m1 R_o (loop) | at least 30 | 78.6 | 83.6 | 71.3 |
+| detector source headroom (loop) | at least 100 mV | 206 mV | 257 mV | 138 mV |
+| comparator tail headroom (trim) | at least 100 mV | 312 mV | 169 mV | 486 mV |
+
+The step is 0.83 of the source-driven law at every corner (law_ratio, step bench). The fast-corner supply current, 22.2 nA as simulated, becomes about 24.6 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (1.53 against the simulated 1.38 from tt to fast, doc/notes/bias-resistor.md), and the trim register's leakage of up to 6 nA at that corner is still to be added. The packet bench took 8.7 minutes at tt on one thread with one other simulation beside it, and 9 to 12 minutes a corner inside the CI run, where eight simulations share the machine. The whole CI run took 15 minutes on 8 cores.
+
+The rows on the model, the trim register and its flow are not measured yet, and the packet and rf868 rows, which the specification states on the extracted core, are met on the schematic only. Both are listed in signoff/pending.
 
 ## Commands
 
