@@ -5,8 +5,8 @@ noise: detector sensitivity estimate from .noise over 1 Hz to 10 kHz
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn arcwake_bias
 
-* The bias cell also has a DC solution with its start-up branch left on and about twice the
-* current, which the operating point can land on. The gate lines are started near the wanted one.
+* The bias cell's start-up latch has an unstable balance point, with about twice the current,
+* which the operating point can land on. The gate lines are started near the wanted state.
 .nodeset v(vbp)={vdd-0.8} v(vbn)=0.4
 
 * DETECTOR WITH ITS BOARD

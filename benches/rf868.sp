@@ -10,8 +10,8 @@ rf868: rectified current of M1 at 868 MHz over its value at 1 MHz, 5 mV at the p
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* The bias cell also has a DC solution with its start-up branch left on and about twice the
-* current, which the operating point can land on. The gate lines are started near the wanted one.
+* The bias cell's start-up latch has an unstable balance point, with about twice the current,
+* which the operating point can land on. The gate lines are started near the wanted state.
 .nodeset v(vbp_a)={vdd-0.8} v(vbn_a)=0.4 v(vbp_b)={vdd-0.8} v(vbn_b)=0.4
 
 * RUN A, BEHIND THE 868 MHZ MATCHING NETWORK
