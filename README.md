@@ -15,7 +15,7 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), in the CI run of commit 7f7d781: `make check` on a clean clone, which ran `signoff run signoff/arcwake.toml` at the three corners. That run ended SIGNOFF OPEN, with only the rows of signoff/pending failing. No figure here comes from an extracted layout or from the model.
+All figures below come from the schematic (no block is drawn yet), in the CI run of commit 7f7d781, repeated with the same figures on 5ef5c70: `make check` on a clean clone, which ran `signoff run signoff/arcwake.toml` at the three corners. That run ended SIGNOFF OPEN, with only the rows of signoff/pending failing. No figure here comes from an extracted layout or from the model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
