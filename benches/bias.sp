@@ -73,6 +73,8 @@ op
 let vbp_op = v(vbp)
 let vbn_op = v(vbn)
 let i_det_op = i(vdet)
+let i_ref_op_na = i_det_op / 2 * 1e9
+print i_ref_op_na
 let temp_c = v(temp_c)
 set vbp_op_s = "$&vbp_op"
 set vbn_op_s = "$&vbn_op"

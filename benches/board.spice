@@ -1,13 +1,16 @@
 * arcwake bench parts: the board around the IP
 
 * EXTERNAL FILTER CAPACITOR ON VREF
-* 47 nF X7R 0402 with its ESR, ESL and leakage, reached through pin and package
+* 47 nF X7R 0402 with its ESR, ESL and leakage, reached through pin and package.
+* The insulation resistance is 10 GOhm at 27 C and falls a decade per 100 C, as the typical
+* insulation resistance against temperature curves of X7R datasheets do (1.01^tce = 10^-0.01),
+* so it is 18.6 GOhm at 0 C and 3.7 GOhm at 70 C.
 .subckt board_cext PIN VSS
 lpin PIN pad 1.5n
 resr pad esl 0.05
 lesl esl top 0.5n
 cext top VSS 47n
-rleak top VSS 10g
+rleak top VSS 10g tce=-2.314
 .ends board_cext
 
 * DOUT LOAD
@@ -49,3 +52,30 @@ cpad PIN 0 1p
 vdrv drv VSS pulse(0 {high} {half} 10n 10n {half-10n} {2*half})
 rdrv drv PIN 1k
 .ends board_sel_bit
+
+* REFERENCE CURRENT OBSERVER
+* A copy of one reference branch (four unit sources on VBP) fed from its own supply, so that
+* the IP's supply current is unchanged. i(v.NAME.vsense) is the branch current, 2 nA at tt.
+.subckt board_observer VBP SUPPLY
+xunit1 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit4 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vsense drain mid 0
+bmid mid 0 v = v(SUPPLY) / 2
+.ends board_observer
+
+* COMPARATOR COPY FOR THE THRESHOLD
+* A copy of the comparator on the IP's VREF and well taps, with a bias block of its own. Its INN
+* sits at VREF plus the value of voffset, which the bench moves by bisection until the second
+* stage sits at mid-supply; INN - VREF is then the threshold of the code on WP and WN, and ACIN
+* drives INN for the small-signal response about that point. Near its trip point the copy's
+* second stage swings with all its gain, and on the IP's own gate lines it would put that noise
+* into the detector, so it must not share them.
+.subckt board_threshold VDD VREF WP WN ACIN
+xbias VDD 0 VBP VBN arcwake_bias
+xcomp VDD 0 VREF INN WP WN VBP VBN OUT arcwake_comparator
+xload OUT VDD 0 board_dout
+voffset offset 0 0
+binn INN 0 v = v(VREF) + v(offset) + v(ACIN)
+.ends board_threshold

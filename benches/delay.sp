@@ -20,6 +20,8 @@ xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
+xobserve vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
 
 * COMPARATOR
 xcomp vdd 0 inp inn wp wn vbp vbn dout arcwake_comparator
@@ -28,7 +30,7 @@ xload dout vboard 0 board_dout
 * INPUTS
 * mode 0 ramps INN for the threshold; mode 1 steps it with 1 us edges into 200 kOhm and 1 nF.
 vinp inp 0 0.3
-vramp ramp 0 pwl(0 0.302 0.5m 0.302 5.5m 0.292 6m 0.292 11m 0.302)
+vramp ramp 0 pwl(0 0.296 0.5m 0.296 6.5m 0.284 7m 0.284 13m 0.296)
 vstep step 0 pwl(0 {0.3+vth+13.5m} 1m {0.3+vth+13.5m} 1.001m {0.3+vth-1.5m}
 + 3m {0.3+vth-1.5m} 3.001m {0.3+vth-13.5m} 5m {0.3+vth-13.5m} 5.001m {0.3+vth+1.5m})
 bsource drive 0 v = mode > 0.5 ? v(step) : v(ramp)
@@ -46,7 +48,7 @@ rmeter qm 0 1g
 set num_threads=1
 
 * THRESHOLD
-tran 5u 11m
+tran 5u 13m
 let half = v(vdd)[0] / 2
 meas tran vdown find v(inn) when v(dout)=$&half rise=1
 meas tran vup find v(inn) when v(dout)=$&half fall=1
@@ -57,8 +59,11 @@ let vcross = 0.3 + vth
 set vth_text = "$&vth"
 set cross_text = "$&vcross"
 set half_text = "$&half"
+meas tran iref avg i(v.xobserve.vsense) from=0.1m to=0.5m
+let i_ref_na = iref * 1e9
 print vth_mv
 print lag_mv
+print i_ref_na
 
 * EDGES
 alterparam mode = 1

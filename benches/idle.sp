@@ -14,6 +14,8 @@ xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
+xobserve xafe.vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
 
 * START-UP LATCH RELEASED
 * The latch has an unstable balance point that an operating point can land on.
@@ -31,7 +33,10 @@ set num_threads=1
 option method=gear
 tran 10u 4m
 meas tran isupply avg i(vdd) from=2m to=4m
+meas tran iref avg i(v.xobserve.vsense) from=2m to=4m
 let ivdd_na = -isupply * 1e9
+let i_ref_na = iref * 1e9
 echo "ivdd_na = $&ivdd_na"
+echo "i_ref_na = $&i_ref_na"
 .endc
 .end

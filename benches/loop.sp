@@ -4,6 +4,8 @@ loop: detector loop gain at M1's gate, phase margin, follower gain and g_m1 R_o
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn arcwake_bias
+xobserve vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
 
 * The bias cell's start-up latch has an unstable balance point, with about twice the current,
 * which the operating point can land on. The gate lines are started near the wanted state.
@@ -34,7 +36,8 @@ let x_v = v(xdet.x)
 let outamp_v = v(outamp)
 let idet_na = i(vdet) * 1e9
 let headroom_mv = 1e3 * min(v(vdd) - v(xdet.x), v(outamp))
-print vref_v x_v outamp_v idet_na headroom_mv
+let i_ref_na = i(v.xobserve.vsense) * 1e9
+print vref_v x_v outamp_v idet_na headroom_mv i_ref_na
 
 * forward path, VREF driven
 ac dec 100 1m 1meg

@@ -1,20 +1,45 @@
-noise: detector sensitivity estimate from .noise over 1 Hz to 10 kHz
+noise: detector noise, sensitivity and false wake-up estimates, and a counted noise-only run
+.include spice/arcwake_comparator.spice
+.include spice/arcwake_afe.spice
 .include benches/board.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn arcwake_bias
+vboard vboard 0 {vdd}
 
-* The bias cell's start-up latch has an unstable balance point, with about twice the current,
-* which the operating point can land on. The gate lines are started near the wanted state.
-.nodeset v(vbp)={vdd-0.8} v(vbn)=0.4
+* IP AT THE RESET CODE
+xafe vdd 0 rfin vref dout sel4 sel3 sel2 sel1 sel0 arcwake_afe
+xsel4 sel4 0 board_sel level={vdd}
+xsel3 sel3 0 board_sel level=0
+xsel2 sel2 0 board_sel level=0
+xsel1 sel1 0 board_sel level=0
+xsel0 sel0 0 board_sel level=0
+xobserve xafe.vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
 
-* DETECTOR WITH ITS BOARD
-xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
+* START-UP LATCH RELEASED
+* The latch has an unstable balance point that an operating point can land on.
+.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0 v(xthreshold.xbias.sense)={vdd} v(xthreshold.xbias.start)=0
+
+* BOARD
 xcext vref 0 board_cext
-vgen gen 0 dc 0 ac 0
-rgen gen rfin 50
+xload dout vboard 0 board_dout
 iref 0 vref dc 0 ac 0
+
+* GENERATOR WITH ITS NOISE
+* A seeded Gaussian sequence, held for one step and smoothed by 4 us, is in series with the
+* 50 Ohm generator for the counted run. Its gain is set below from this deck's own .noise, and it
+* is zero before 1 ms. Held for 20 us its density is flat within 3% up to the comparator's band.
+vgen gen 0 dc 0 ac 0
+vsequence sequence 0 dc 0 trrandom(2 20u 1m 1 0)
+rsmooth sequence smooth 4k
+csmooth smooth 0 1n
+enoise noisy gen smooth 0 0
+rgen noisy rfin 50
+
+* COMPARATOR COPY FOR THE THRESHOLD
+xthreshold vboard vref xafe.wp xafe.wn acin board_threshold
+vacin acin 0 dc 0 ac 0
 
 * R_FB THERMAL NOISE
 * The body of res_xhigh_po is a behavioural element and makes no noise in .noise. A linear
@@ -22,41 +47,60 @@ iref 0 vref dc 0 ac 0
 * puts that current across R_fb. Both carry no signal or bias.
 rfb_noise fb_noise 0 50meg
 vfb_noise fb_noise 0 0
-ffb_noise outamp vref vfb_noise 1
+ffb_noise xafe.outamp vref vfb_noise 1
 
 * BIAS RESISTOR THERMAL NOISE
 * The same for R1-R3 of arcwake_bias (3 x 1500 um at W = 0.35, RES_TOP to VSS), at the kit's
 * sheet resistance of the corner. This follows the bias cell's drawn size.
 rbias_noise bias_noise 0 {sw_sky130_fd_pr__res_xhigh_po_rs*3*(1500-0.0592)/(0.35-0.056+2*sw_polycd-0.0672*0.34)}
 vbias_noise bias_noise 0 0
-fbias_noise xbias.res_top 0 vbias_noise 1
+fbias_noise xafe.xbias.res_top 0 vbias_noise 1
+
+* BIAS LINE SHORTS
+* 1 F at AC ties the gate lines to their rails for one noise run, so that the bias block's share
+* is the difference between two runs and needs no device names.
+cshort_p xafe.vbp vdd 1e-30
+cshort_n xafe.vbn 0 1e-30
 
 * THERMAL VOLTAGE
 bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
+
+* FORCED CODE
+* Zero lets the search below pick the counted code; the records of doc/false-wakeups.md set it.
+.param forced_code=0
+vforced forced 0 {forced_code}
 
 .control
 set num_threads=1
 
 * R_fb from a 100 pA test current into VREF
 op
-let offset_rest = v(vref) - v(outamp)
+let offset_rest = v(vref) - v(xafe.outamp)
 set rest = $&offset_rest
 alter @iref[dc] = 100e-12
 op
-let rfb_ohm = (v(vref) - v(outamp) - ($rest)) / 100e-12
+let rfb_ohm = (v(vref) - v(xafe.outamp) - ($rest)) / 100e-12
 let rfb_mohm = rfb_ohm / 1e6
 let rfb_cext_s = rfb_ohm * 47e-9
 print rfb_mohm rfb_cext_s
 alter @iref[dc] = 0
 alter rfb_noise = $&rfb_ohm
 
+* OPERATING POINT
 op
 let vt = v(thermal)
 set thermal_voltage = $&vt
 let vref_v = v(vref)
-let x_v = v(xdet.x)
-let outamp_v = v(outamp)
-print vref_v x_v outamp_v
+let x_v = v(xafe.xdet.x)
+let outamp_v = v(xafe.outamp)
+let i_ref_na = i(v.xobserve.vsense) * 1e9
+let forced = v(forced)
+set forced_text = "$&forced"
+let half = v(vdd) / 2
+let high = v(vdd)
+set half_text = "$&half"
+set high_text = "$&high"
+print vref_v x_v outamp_v i_ref_na
 
 * The plots are cleared so that the two AC runs below are ac1 and ac2.
 destroy all
@@ -67,17 +111,17 @@ destroy all
 * gain from M1's gate to OUTAMP is |p f|, the follower loaded by R_fb into a held VREF.
 alter @iref[acmag] = 1
 ac dec 20 1 10k
-let x_a = v(xdet.x)
+let x_a = v(xafe.xdet.x)
 let vref_a = v(vref)
 let rfin_a = v(rfin)
-let out_a = v(outamp)
+let out_a = v(xafe.outamp)
 alter @iref[acmag] = 0
 alter @vgen[acmag] = 1
 ac dec 20 1 10k
 let det = ac1.vref_a * v(rfin) - ac1.rfin_a * v(vref)
-let p = (ac1.x_a * v(rfin) - ac1.rfin_a * v(xdet.x)) / det
-let q = (ac1.vref_a * v(xdet.x) - ac1.x_a * v(vref)) / det
-let follower = (ac1.out_a * v(vref) - v(outamp) * ac1.vref_a) / (ac1.x_a * v(vref) - v(xdet.x) * ac1.vref_a)
+let p = (ac1.x_a * v(rfin) - ac1.rfin_a * v(xafe.xdet.x)) / det
+let q = (ac1.vref_a * v(xafe.xdet.x) - ac1.x_a * v(vref)) / det
+let follower = (ac1.out_a * v(vref) - v(xafe.outamp) * ac1.vref_a) / (ac1.x_a * v(vref) - v(xafe.xdet.x) * ac1.vref_a)
 let gm1ro_mag = mag(p)
 let n_ratio = mag(q / p)
 let gain_mag = mag(p * follower)
@@ -87,50 +131,148 @@ meas ac gain_in find gain_mag at=10
 set gain = $&gain_in
 set slope = $&n_slope
 
-* NOISE
-noise v(outamp) vgen dec 50 1 10k 1
+* NOISE OVER 1 HZ TO 10 KHZ
+noise v(xafe.outamp) vgen dec 50 1 10k 1
 let vrms_out_uv = onoise_total * 1e6
 let vn_total_uv = vrms_out_uv / $gain
-
-* contributions, squared, at OUTAMP
-let m1_sq = onoise_total.m.xdet.xm1.msky130_fd_pr__nfet_01v8_lvt^2
-let m1_flicker_sq = onoise_total.m.xdet.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf^2
-let idet_sq = onoise_total.m.xdet.xmdet1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdet.xmdet2.msky130_fd_pr__pfet_01v8^2
-let idet_sq = idet_sq + onoise_total.m.xdet.xmdet3.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdet.xmdet4.msky130_fd_pr__pfet_01v8^2
-let idet_sq = idet_sq + onoise_total.m.xdet.xmdet5.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdet.xmdet6.msky130_fd_pr__pfet_01v8^2
-let idet_sq = idet_sq + onoise_total.m.xdet.xmdet7.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xdet.xmdet8.msky130_fd_pr__pfet_01v8^2
-let idet_flicker_sq = onoise_total.m.xdet.xmdet1.msky130_fd_pr__pfet_01v8.1overf^2 + onoise_total.m.xdet.xmdet2.msky130_fd_pr__pfet_01v8.1overf^2
-let idet_flicker_sq = idet_flicker_sq + onoise_total.m.xdet.xmdet3.msky130_fd_pr__pfet_01v8.1overf^2 + onoise_total.m.xdet.xmdet4.msky130_fd_pr__pfet_01v8.1overf^2
-let idet_flicker_sq = idet_flicker_sq + onoise_total.m.xdet.xmdet5.msky130_fd_pr__pfet_01v8.1overf^2 + onoise_total.m.xdet.xmdet6.msky130_fd_pr__pfet_01v8.1overf^2
-let idet_flicker_sq = idet_flicker_sq + onoise_total.m.xdet.xmdet7.msky130_fd_pr__pfet_01v8.1overf^2 + onoise_total.m.xdet.xmdet8.msky130_fd_pr__pfet_01v8.1overf^2
-let fol_sq = onoise_total.m.xdet.xm2.msky130_fd_pr__nfet_01v8_lvt^2
-let fol_sq = fol_sq + onoise_total.m.xdet.xmfol1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdet.xmfol2.msky130_fd_pr__nfet_01v8^2
-let fol_sq = fol_sq + onoise_total.m.xdet.xmfol3.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdet.xmfol4.msky130_fd_pr__nfet_01v8^2
-let fol_sq = fol_sq + onoise_total.m.xdet.xmfol5.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdet.xmfol6.msky130_fd_pr__nfet_01v8^2
-let rfb_kit_sq = onoise_total_r.xdet.xrfb1.rend1^2 + onoise_total_r.xdet.xrfb1.rend2^2 + onoise_total_r.xdet.xrfb2.rend1^2 + onoise_total_r.xdet.xrfb2.rend2^2
-let rfb_kit_sq = rfb_kit_sq + onoise_total_r.xdet.xrfb3.rend1^2 + onoise_total_r.xdet.xrfb3.rend2^2 + onoise_total_r.xdet.xrfb4.rend1^2 + onoise_total_r.xdet.xrfb4.rend2^2
-let rfb_sq = onoise_total_rfb_noise^2 + rfb_kit_sq
+let total_sq = onoise_total^2
+set total_sq = $&total_sq
+let rfb_sq = onoise_total_rfb_noise^2
 let board_sq = onoise_total_rgen^2 + onoise_total_r.xcext.resr^2 + onoise_total_r.xcext.rleak^2
-
-* The bias block is what is left: its devices and its resistor's copy are the only other sources.
-let bias_sq = onoise_total^2 - m1_sq - idet_sq - fol_sq - rfb_sq - board_sq
-
-* input-referred at M1's gate by the in-band gain
-let vn_m1_uv = sqrt(m1_sq) * 1e6 / $gain
-let vn_m1_flicker_uv = sqrt(m1_flicker_sq) * 1e6 / $gain
-let vn_idet_uv = sqrt(idet_sq) * 1e6 / $gain
-let vn_idet_flicker_uv = sqrt(idet_flicker_sq) * 1e6 / $gain
-let vn_fol_uv = sqrt(fol_sq) * 1e6 / $gain
+set rfb_sq = $&rfb_sq
+set board_sq = $&board_sq
 let vn_rfb_uv = sqrt(rfb_sq) * 1e6 / $gain
-let vn_rfb_kit_uv = sqrt(rfb_kit_sq) * 1e6 / $gain
 let vn_board_uv = sqrt(board_sq) * 1e6 / $gain
-let vn_bias_uv = sqrt(bias_sq) * 1e6 / $gain
-print vrms_out_uv vn_total_uv vn_m1_uv vn_m1_flicker_uv vn_idet_uv vn_idet_flicker_uv vn_bias_uv vn_fol_uv vn_rfb_uv vn_rfb_kit_uv vn_board_uv
+print vrms_out_uv vn_total_uv vn_rfb_uv vn_board_uv
 
 * SENSITIVITY ESTIMATE
 * v_M = sqrt(SNR_in v_RMS,out 4 n V_T / (g_m1 R_o)) with SNR_in = 5, where g_m1 R_o is the
 * in-band gain from M1's gate to OUTAMP. An estimate from .noise, not a measured sensitivity.
-let vm_min_mv = sqrt(5 * onoise_total * 4 * $slope * $thermal_voltage / $gain) * 1e3
+let vm_min_mv = sqrt(5 * sqrt($total_sq) * 4 * $slope * $thermal_voltage / $gain) * 1e3
 print vm_min_mv
+
+* the same with the gate lines shorted to their rails
+alter cshort_p c = 1
+alter cshort_n c = 1
+noise v(xafe.outamp) vgen dec 50 1 10k 1
+alter cshort_p c = 1e-30
+alter cshort_n c = 1e-30
+let bias_sq = $total_sq - onoise_total^2
+let detector_sq = onoise_total^2 - $rfb_sq - $board_sq
+
+* input-referred at M1's gate by the in-band gain
+let vn_bias_uv = sqrt(bias_sq) * 1e6 / $gain
+let vn_detector_uv = sqrt(detector_sq) * 1e6 / $gain
+print vn_bias_uv vn_detector_uv
+
+
+* THRESHOLDS, SPECTRUM AND CODE SEARCH
+* The board's leakage would hold OUTAMP about 1 mV above VREF and add to the noise's distance to
+* the threshold, so the false wake-up estimate and the counted run are made without it.
+* At each code the copy's offset is bisected over -40 to 10 mV until its second stage sits at
+* mid-supply. At the reset code the copy's response from INN to its second stage and the noise of
+* OUTAMP against VREF are taken over 0.1 Hz to 1 MHz and written for benches/wakeups.py. The codes
+* from 31 down are then tried until a coarse Rice estimate falls to 300 crossings a second; that
+* code is counted below. benches/wakeups.py makes the figures from the written records.
+alter @r.xcext.rleak[resistance] = 1e15
+alter @vgen[acmag] = 0
+set searching = 1
+set failed = 0
+foreach code 16 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17
+  let skip = ($forced_text gt 0) & ($code ne 16) & ($code ne $forced_text)
+  if ($searching = 1) & (skip = 0)
+    let level4 = floor($code / 16) * $high_text
+    let level3 = (floor($code / 8) - 2 * floor($code / 16)) * $high_text
+    let level2 = (floor($code / 4) - 2 * floor($code / 8)) * $high_text
+    let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $high_text
+    let level0 = ($code - 2 * floor($code / 2)) * $high_text
+    alter @v.xsel4.vdrv[dc] = $&level4
+    alter @v.xsel3.vdrv[dc] = $&level3
+    alter @v.xsel2.vdrv[dc] = $&level2
+    alter @v.xsel1.vdrv[dc] = $&level1
+    alter @v.xsel0.vdrv[dc] = $&level0
+    set low = -40e-3
+    set high = 10e-3
+    repeat 16
+      let middle = ($low + $high) / 2
+      set middle_text = "$&middle"
+      alter @v.xthreshold.voffset[dc] = $middle_text
+      op
+      let x_copy = v(xthreshold.xcomp.xstage.x)
+      if x_copy > $half_text
+        set high = $middle_text
+      else
+        set low = $middle_text
+      end
+    end
+    let threshold_mv = $middle_text * 1e3
+    set threshold_text = "$&threshold_mv"
+    if (x_copy < 0.2) | (x_copy > $high_text - 0.2)
+      echo "code $code: the comparator copy never reached mid-supply (x $&x_copy V)"
+      set searching = 0
+      set failed = 1
+    end
+    if ($failed = 0) & ($code = 16)
+      let vth_reset_mv = threshold_mv
+      print vth_reset_mv
+      echo "reset $threshold_text" > thresholds.txt
+
+      alter @vacin[acmag] = 1
+      ac dec 20 0.1 1meg
+      let response = mag(v(xthreshold.xcomp.xstage.x))
+      set response_plot = $curplot
+      alter @vacin[acmag] = 0
+      alter @vgen[acmag] = 1
+      ac dec 20 0.1 1meg
+      let power = integ(mag(v(xafe.outamp) - v(vref))^2)
+      let power_total = power[length(power) - 1]
+      set power_text = "$&power_total"
+      alter @vgen[acmag] = 0
+      noise v(xafe.outamp, vref) vgen dec 20 0.1 1meg
+      let total = onoise_total
+      set total_text = "$&total"
+      setplot previous
+      let weighted = onoise_spectrum^2 * ({$response_plot}.response / {$response_plot}.response[0])^2
+      let variance = integ(weighted)
+      let moment = integ(weighted * frequency^2)
+      let variance_total = variance[length(variance) - 1]
+      let f0 = sqrt(moment[length(moment) - 1] / variance_total)
+      set variance_text = "$&variance_total"
+      set f0_text = "$&f0"
+      set wr_singlescale
+      wrdata spectrum.txt onoise_spectrum {$response_plot}.response
+    end
+    if ($failed = 0) & ($code <> 16)
+      let rate = $f0_text * exp(-(threshold_mv / 1e3)^2 / (2 * $variance_text))
+      echo "code $code threshold $threshold_text mV coarse rate $&rate"
+      if (rate <= 300) | ($code = $forced_text)
+        set searching = 0
+        let check_code = $code
+        let check_mv = threshold_mv
+        print check_code check_mv
+        echo "check $threshold_text" >> thresholds.txt
+      end
+    end
+  end
+end
+
+* COUNTED NOISE-ONLY RUN
+* White noise at the generator whose share at OUTAMP against VREF, over 0.1 Hz to 1 MHz, equals
+* the total that .noise gives there. The held sequence has a one-sided density of 2 sigma^2 step
+* at low frequency (step 20 us).
+let generator_density = $total_text / sqrt($power_text)
+let gain = generator_density / sqrt(2 * 20u)
+alter @enoise[gain] = $&gain
+print generator_density
+option method=gear
+tran 2u 105m 0 20u
+meas tran outamp_mean avg v(xafe.outamp) from=5m to=105m
+let deviation = v(xafe.outamp) - outamp_mean
+meas tran deviation_rms rms deviation from=5m to=105m
+let outamp_noise_uv = $total_text * 1e6
+let outamp_noise_tran_uv = deviation_rms * 1e6
+print outamp_noise_uv outamp_noise_tran_uv
+linearize v(dout) v(vdd)
+wrdata dout.txt v(dout) v(vdd)
 .endc
 .end

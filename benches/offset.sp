@@ -1,4 +1,4 @@
-offset: comparator trip point at the reset code by a slow ramp, less the nominal threshold
+offset: comparator trip point at the reset code by a slow ramp, against the detector's VREF
 .include spice/arcwake_comparator.spice
 .include benches/board.spice
 
@@ -14,29 +14,36 @@ xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
+xobserve vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
+
+* DETECTOR WITH ITS BOARD
+* INP is the detector's own VREF, held by C_ext, as in the IP.
+xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
+xcext vref 0 board_cext
+rgen rfin 0 50
 
 * COMPARATOR
-xcomp vdd 0 inp inn wp wn vbp vbn dout arcwake_comparator
+xcomp vdd 0 vref inn wp wn vbp vbn dout arcwake_comparator
 xload dout vboard 0 board_dout
 
-* INPUTS
-* INP stands in for VREF. INN ramps down at 2 mV/ms through the threshold from a 1 MOhm source.
-vinp inp 0 0.3
-vramp ramp 0 pwl(0 0.308 1m 0.308 12m 0.286)
+* INN RAMP
+* From 3 mV to 19 mV below VREF at 2 mV/ms through a 1 MOhm source. The sigma statistic takes
+* the mean out, so the trip point is the figure.
+bramp ramp 0 v = v(vref) - 3m - 2 * max(0, time - 1m)
 rramp ramp inn 1meg
 
 .control
 set num_threads=1
-tran 5u 12m
+tran 5u 9m
 let half = v(vdd)[0] / 2
-meas tran vtrip find v(inn) when v(dout)=$&half rise=1
-let vtrip_mv = (vtrip - 0.3) * 1000
-
-* The nominal is the reset threshold that this deck prints as vtrip_mv at tt with no mismatch
-* (signoff sim ... offset --corner tt, no samples). Renew it whenever the comparator or ladder changes.
-let nominal_mv = -3.490
-let vos_mv = vtrip_mv - nominal_mv
-print vtrip_mv
+meas tran ttrip when v(dout)=$&half rise=1
+meas tran vtrip find v(inn) at=ttrip
+meas tran vref_trip find v(vref) at=ttrip
+meas tran iref avg i(v.xobserve.vsense) from=0.5m to=1m
+let vos_mv = (vtrip - vref_trip) * 1000
+let i_ref_na = iref * 1e9
 print vos_mv
+print i_ref_na
 .endc
 .end

@@ -49,6 +49,19 @@ def first_crossing(time, values, levels, start, stop, rising):
     return None
 
 
+def count_edges(time, values, levels):
+    """Rising and falling crossings of the levels over the whole record."""
+    rises = falls = 0
+    for index in range(1, len(time)):
+        before = values[index - 1] - levels[index - 1]
+        after = values[index] - levels[index]
+        if before < 0 <= after:
+            rises += 1
+        elif before >= 0 > after:
+            falls += 1
+    return rises, falls
+
+
 def decode(time, dout, env, vdd):
     peak = max(env)
     if peak <= 0:
@@ -80,12 +93,17 @@ def decode(time, dout, env, vdd):
         previous = value
 
     errors = sum(1 for a, b in zip(sent, received) if a != b)
+    rises, falls = count_edges(time, dout, threshold)
+    wanted_rises = sum(1 for before, after in zip([0] + sent, sent) if after > before)
+    wanted_falls = sum(1 for before, after in zip([0] + sent, sent) if after < before)
     return {
         "sent": sent,
         "received": received,
         "bit_errors": errors,
         "t_rise_max_us": max(rise_delays) * 1e6 if rise_delays else None,
         "t_fall_max_us": max(fall_delays) * 1e6 if fall_delays else None,
+        "dout_edges": rises + falls,
+        "extra_edges": (rises - wanted_rises) + (falls - wanted_falls),
     }
 
 
@@ -99,6 +117,8 @@ def main():
     print("bits sent     " + "".join(map(str, result["sent"])))
     print("bits received " + "".join(map(str, result["received"])))
     print(f"bit_errors = {result['bit_errors']}")
+    print(f"dout_edges = {result['dout_edges']}")
+    print(f"extra_edges = {result['extra_edges']}")
     for name in ("t_rise_max_us", "t_fall_max_us"):
         if result[name] is None:
             print(f"packet: the packet has no {name[2:6]} edge", file=sys.stderr)

@@ -16,6 +16,7 @@ vdd vdd 0 {vdd}
 
 * RUN A, BEHIND THE 868 MHZ MATCHING NETWORK
 xbias_a vdd 0 vbp_a vbn_a arcwake_bias
+xobserve_a vbp_a vobserve board_observer
 xdet_a vdd 0 rfin_a vref_a outamp_a vbp_a vbn_a arcwake_detector
 xcext_a vref_a 0 board_cext
 xpath_a gen_a rfin_a board_match868
@@ -23,6 +24,8 @@ vgen_a gen_a 0 dc 0 ac 0 sin(0 {pin_a} {freq_a} 0)
 
 * RUN B, STRAIGHT FROM 50 OHM
 xbias_b vdd 0 vbp_b vbn_b arcwake_bias
+xobserve_b vbp_b vobserve board_observer
+vobserve vobserve 0 {vdd}
 xdet_b vdd 0 rfin_b vref_b outamp_b vbp_b vbn_b arcwake_detector
 xcext_b vref_b 0 board_cext
 xpath_b gen_b rfin_b board_direct
@@ -48,6 +51,9 @@ redge edge 0 1k
 set num_threads=1
 
 op
+let i_ref_a_na = i(v.xobserve_a.vsense) * 1e9
+let i_ref_b_na = i(v.xobserve_b.vsense) * 1e9
+print i_ref_a_na i_ref_b_na
 let x_a = v(xdet_a.x)
 let x_b = v(xdet_b.x)
 if abs(x_a - x_b) > 1e-3

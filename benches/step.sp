@@ -16,6 +16,8 @@ xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
+xobserve xafe.vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
 
 * START-UP LATCH RELEASED
 * The latch has an unstable balance point that an operating point can land on.
@@ -48,6 +50,9 @@ meas tran vt find v(thermal) at=0
 let drop = v(vref) - v(xafe.outamp)
 meas tran rest avg drop from=0.1m to=0.5m
 meas tran loaded avg drop from=5.4m to=5.5m
+meas tran iref avg i(v.xobserve.vsense) from=0.1m to=0.5m
+let i_ref_na = iref * 1e9
+echo "i_ref_na = $&i_ref_na"
 let vstep_mv = (loaded - rest) * 1e3
 meas tran pin_rms rms v(rfin) from=5m to=5.5m
 let law_mv = $cg_value * 2 * pin_rms * pin_rms / (4 * vt) * 1e3

@@ -3,7 +3,7 @@ trim: comparator threshold at each of the 32 codes, with its headroom
 .include benches/board.spice
 
 * Every code period holds INN 5 mV above the expected threshold for 0.5 ms, then ramps it down
-* by 10 mV in 4 ms. The expected threshold moves 0.6 mV per code from -3.6 mV at 10000b.
+* by 10 mV in 4 ms. The expected threshold moves 0.6 mV per code from -9.6 mV at 10000b.
 .param period=4.5m hold=0.5m
 
 * SUPPLIES
@@ -20,13 +20,20 @@ xsel2 sel2 0 board_sel_bit high={vdd} half={4*period}
 xsel1 sel1 0 board_sel_bit high={vdd} half={2*period}
 xsel0 sel0 0 board_sel_bit high={vdd} half={period}
 
+* DETECTOR WITH ITS BOARD
+* INP is the detector's own VREF, held by C_ext, as in the IP.
+xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
+xcext vref 0 board_cext
+rgen rfin 0 50
+xobserve vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
+
 * COMPARATOR
-xcomp vdd 0 inp inn wp wn vbp vbn dout arcwake_comparator
+xcomp vdd 0 vref inn wp wn vbp vbn dout arcwake_comparator
 xload dout vboard 0 board_dout
 
-* INPUTS
-vinp inp 0 0.3
-bsaw saw 0 v = 0.3 + 0.6m * (floor(time / period) - 16) - 3.6m
+* INN RAMPS
+bsaw saw 0 v = v(vref) + 0.6m * (floor(time / period) - 16) - 9.6m
 + + 5m - 10m * max(0, time - period * floor(time / period) - hold) / (period - hold)
 rsaw saw inn 1meg
 
@@ -48,7 +55,8 @@ while code < 32
   meas tran ttrip when v(dout)=$&half rise=1 from=$&start to=$&stop
   if (ttrip > start) & (ttrip < stop)
     meas tran vtrip find v(inn) at=$&ttrip
-    let thresholds[code] = (vtrip - 0.3) * 1000
+    meas tran vref_trip find v(vref) at=$&ttrip
+    let thresholds[code] = (vtrip - vref_trip) * 1000
   else
     echo "no trip at code $&code"
     let missed = missed + 1
@@ -65,7 +73,10 @@ let step_min_mv = vecmin(steps)
 meas tran isupply avg i(vdd) from=72.1m to=72.4m
 meas tran vtail avg v(xcomp.tail) from=72.1m to=72.4m
 meas tran vsink avg v(xladder.t0) from=72.1m to=72.4m
+meas tran iref avg i(v.xobserve.vsense) from=72.1m to=72.4m
+meas tran vref_v avg v(vref) from=72.1m to=72.4m
 let i_supply_na = -isupply * 1e9
+let i_ref_na = iref * 1e9
 let v_tail_headroom_mv = (v(vdd)[0] - vtail) * 1000
 let v_sink_headroom_mv = vsink * 1000
 if missed = 0
@@ -78,6 +89,8 @@ if missed = 0
   print v_tail_headroom_mv
   print v_sink_headroom_mv
   print i_supply_na
+  print i_ref_na
+  print vref_v
 else
   echo "trim: $&missed codes did not trip, so no figure is given"
 end

@@ -73,3 +73,63 @@ Second review
      - high
      - A two-inverter buffer follows the starved stage inside arcwake_comp_stage, and the starved stage is bypassed once the buffer switches. The stated maximum DOUT load is one sky130_fd_sc_hd__inv_1 plus 0.4 pF, and every bench with DOUT uses it.
      - delay bench (row comparator_delay, 120 us at slow); packet bench (rows packet_rise, packet_fall)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and benches and its CI run repeated. Then the changed plan (threshold set by noise, layout, model and logic) was read once more. R3-9 concerns the model and is answered with it. Figures are from the CI run named in the README unless a note is cited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R3-1
+     - The reset threshold sat 3.5 mV below VREF while OUTAMP carries 1.2 to 1.6 mV rms of detector noise, so noise alone would wake the controller tens of times a second. The packet bench passed only because ngspice's devices are silent in transient.
+     - high
+     - WN moves from tap 19 to tap 29, which puts the reset threshold 8.3, 8.8 and 10.3 mV below VREF at slow, tt and fast. The trim still spans more than 8 mV on each side in steps under 0.75 mV (doc/notes/ladder-reset-threshold.md).
+     - noise bench, false wake-up estimate at the reset code (row false_wakeups, at most one an hour, labelled an estimate); packet bench with a seeded noise source at the generator sized from its own .noise (rows packet, packet_typical, packet_extra_edges)
+   * - R3-2
+     - The offset and trim benches held INP at 0.3 V while VREF sits at 0.14 to 0.26 V, and the offset bench subtracted a typed-in nominal.
+     - low
+     - Both benches take INP from the VREF of a detector with its C_ext in the same deck. The offset bench prints the trip point against VREF and the sigma statistic removes the mean.
+     - offset bench (rows offset_sigma, offset_sigma_corners); trim bench (rows trim_range_low, trim_range_high, trim_step, tail_headroom)
+   * - R3-3
+     - Benches that start from an operating point could land on the start-up latch's balance point, with two to five times the current, and report wrong gains and noise.
+     - medium
+     - The balance point stays in the circuit. Every bench that starts from an operating point carries a copy of one reference branch on VBP and prints its current, bounded to 1.2 to 3 nA (1.5 to 2.7 nA at the corners).
+     - rows reference_current_idle, _step, _rf868_a, _rf868_b, _noise, _packet, _offset, _trim, _loop, _delay and _bias
+   * - R3-4
+     - Start-up was shown from one 100 us ramp only. A latched start-up must also re-arm after a brown-out and start on very slow and very fast ramps.
+     - low
+     - The startup bench adds a dip to 0.3 V for 1 ms, a 20 ms ramp and a 1 us ramp. All three start at every corner.
+     - startup bench (rows startup_dip, startup_ramp_20ms, startup_ramp_1us)
+   * - R3-5
+     - The board's 10 GOhm leakage on C_ext was the same at every temperature, while an X7R part's insulation falls several times by 70 C and moves the threshold by I_leak R_fb.
+     - low
+     - The board part's insulation resistance now falls a decade per 100 C from 10 GOhm at 27 C (3.7 GOhm at 70 C). The README states the leakage that the part tolerates at 70 C.
+     - settle, noise and packet benches at the fast corner; README
+   * - R3-6
+     - The noise bench named the detector's devices, which extraction renumbers, so it would have failed once the layout went in.
+     - high
+     - The bench names no detector device. The bias block's share is the difference between two noise runs, one with the gate lines shorted to their rails at AC, and the detector's share is what remains after the named board and R_fb copies. It ran on the extracted detector before the layout went into signoff/arcwake.toml.
+     - noise bench on the extracted detector at every corner (rows sensitivity, reference_noise, false_wakeups)
+   * - R3-7
+     - The false wake-up estimate had no defined band, the old fixed tap gave 8.3 mV at slow, and the board's leakage offset flattered the estimate.
+     - high
+     - The estimate weights OUTAMP's spectrum against VREF (0.1 Hz to 1 MHz) by the comparator's small-signal response from INN to its second stage, measured on a copy held at its trip point, whose band is 2.1 to 3.6 kHz. Leakage is removed for the estimate. A counted noise-only run at the first code whose estimate falls to 300 a second checks it (doc/false-wakeups.md).
+     - noise bench (rows false_wakeups, wakeup_check_code, wakeup_count); tests/test_wakeups.py
+   * - R3-8
+     - Timing every start-up record from its first sample makes a 20 ms ramp or a dip fail 5 ms whatever the circuit does.
+     - medium
+     - Each added case is timed from the moment the supply reaches its final value again. The locked row stays on the 100 us ramp, timed from its start.
+     - startup bench; tests/test_settling.py
+   * - R3-10
+     - Every res_xhigh_po segment of the extracted R_fb is a behavioural element, so a finely cut R_fb would slow the rf868 and packet benches past CI's time.
+     - low
+     - R_fb is drawn as 32 equal segments of 221.25 um, eight a schematic device, and LVS merges them back. The rf868 bench takes about 5.4 minutes a corner on the extracted detector against 2.1 on the schematic.
+     - CI time of the rf868 and packet benches, in the README

@@ -66,6 +66,20 @@ class KnownAnswers(unittest.TestCase):
         result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8, invert=True))
         self.assertEqual(result["bit_errors"], 16)
 
+    def test_clean_packet_has_only_its_own_edges(self):
+        result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8))
+        self.assertEqual(result["dout_edges"], 16)
+        self.assertEqual(result["extra_edges"], 0)
+
+    def test_a_glitch_or_a_dropout_counts_two_edges(self):
+        time, dout, env, vdd = synthetic([100e-6] * 8, [100e-6] * 8)
+        for name, start, level in (("glitch before the packet", 0.4e-3, 1.2), ("dropout in a one", 1.5e-3, 0.0)):
+            with self.subTest(name):
+                spoiled = [level if start < t < start + 50e-6 else d for t, d in zip(time, dout)]
+                result = packet.decode(time, spoiled, env, vdd)
+                self.assertEqual(result["bit_errors"], 0)
+                self.assertEqual(result["extra_edges"], 2)
+
     def test_bits_sent_come_from_the_envelope(self):
         result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8))
         self.assertEqual("".join(map(str, result["sent"])), "1010101010101010")

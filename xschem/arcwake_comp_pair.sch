@@ -57,24 +57,14 @@ C {lab_pin.sym} 180 0 0 0 {name=l30 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 30 0 1 {name=l31 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 0 0 1 {name=l32 sig_type=std_logic lab=WN}
 T {DUMMIES} -400 150 0 0 0.5 0.5 {}
-T {MDP1-2, MDN1-2: one at each end of each well, every terminal on the well so that they conduct nothing} -400 200 0 0 0.2 0.2 {}
+T {MDP1 and MDN1: the dummy fingers that close the drawn row, one at each end in a well of its own (WP on the left, WN on the right). Every terminal sits on that well, so they conduct nothing and LVS drops them} -400 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 320 0 0 {name=MDP1 L=0.5 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 290 0 1 {name=l33 sig_type=std_logic lab=WP}
 C {lab_pin.sym} -420 320 0 0 {name=l34 sig_type=std_logic lab=WP}
 C {lab_pin.sym} -380 350 0 1 {name=l35 sig_type=std_logic lab=WP}
 C {lab_pin.sym} -380 320 0 1 {name=l36 sig_type=std_logic lab=WP}
-C {sky130_fd_pr/pfet_01v8.sym} -200 320 0 0 {name=MDP2 L=0.5 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 290 0 1 {name=l37 sig_type=std_logic lab=WP}
-C {lab_pin.sym} -220 320 0 0 {name=l38 sig_type=std_logic lab=WP}
-C {lab_pin.sym} -180 350 0 1 {name=l39 sig_type=std_logic lab=WP}
-C {lab_pin.sym} -180 320 0 1 {name=l40 sig_type=std_logic lab=WP}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MDN1 L=0.5 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l41 sig_type=std_logic lab=WN}
-C {lab_pin.sym} -20 320 0 0 {name=l42 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 20 350 0 1 {name=l43 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 20 320 0 1 {name=l44 sig_type=std_logic lab=WN}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=MDN2 L=0.5 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 290 0 1 {name=l45 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 180 320 0 0 {name=l46 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 220 350 0 1 {name=l47 sig_type=std_logic lab=WN}
-C {lab_pin.sym} 220 320 0 1 {name=l48 sig_type=std_logic lab=WN}
+C {sky130_fd_pr/pfet_01v8.sym} -200 320 0 0 {name=MDN1 L=0.5 W=50 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 290 0 1 {name=l41 sig_type=std_logic lab=WN}
+C {lab_pin.sym} -220 320 0 0 {name=l42 sig_type=std_logic lab=WN}
+C {lab_pin.sym} -180 350 0 1 {name=l43 sig_type=std_logic lab=WN}
+C {lab_pin.sym} -180 320 0 1 {name=l44 sig_type=std_logic lab=WN}

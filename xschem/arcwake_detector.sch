@@ -121,45 +121,16 @@ C {lab_pin.sym} 420 390 2 0 {name=l76 sig_type=std_logic lab=FB3}
 C {lab_pin.sym} 420 450 2 0 {name=l77 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 400 420 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {R_fb = 4 x 1770 um at W = 0.35, 52 MOhm at tt for a follower gain of 0.7 and R_fb C_ext of 2.1 to 2.8 s} -100 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 420 0 0 {name=CBYP model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 420 0 0 {name=CBYP1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 390 2 0 {name=l79 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 640 450 2 0 {name=l80 sig_type=std_logic lab=VSS}
-T {RF bypass on M1 gate, 2.06 pF at cap low against 1.5 nH to C_ext} 680 390 0 0 0.25 0.25 {}
-T {ESTIMATED WIRE LOADS} -100 560 0 0 0.4 0.4 {}
-C {capa.sym} 0 680 0 0 {name=CwX m=1 value=15f}
-C {lab_pin.sym} 0 650 2 0 {name=l81 sig_type=std_logic lab=X}
-C {lab_pin.sym} 0 710 2 0 {name=l82 sig_type=std_logic lab=VSS}
-T {estimated wire load} 20 720 0 0 0.2 0.2 {}
-C {capa.sym} 160 680 0 0 {name=CwOUTAMP m=1 value=20f}
-C {lab_pin.sym} 160 650 2 0 {name=l83 sig_type=std_logic lab=OUTAMP}
-C {lab_pin.sym} 160 710 2 0 {name=l84 sig_type=std_logic lab=VSS}
-T {estimated wire load} 180 720 0 0 0.2 0.2 {}
-C {capa.sym} 320 680 0 0 {name=CwVREF m=1 value=18f}
-C {lab_pin.sym} 320 650 2 0 {name=l85 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 320 710 2 0 {name=l86 sig_type=std_logic lab=VSS}
-T {estimated wire load} 340 720 0 0 0.2 0.2 {}
-C {capa.sym} 480 680 0 0 {name=CwRFIN m=1 value=2f}
-C {lab_pin.sym} 480 650 2 0 {name=l87 sig_type=std_logic lab=RFIN}
-C {lab_pin.sym} 480 710 2 0 {name=l88 sig_type=std_logic lab=VSS}
-T {estimated wire load} 500 720 0 0 0.2 0.2 {}
-C {capa.sym} 640 680 0 0 {name=CwVBP m=1 value=10f}
-C {lab_pin.sym} 640 650 2 0 {name=l89 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 640 710 2 0 {name=l90 sig_type=std_logic lab=VSS}
-T {estimated wire load} 660 720 0 0 0.2 0.2 {}
-C {capa.sym} 800 680 0 0 {name=CwVBN m=1 value=8f}
-C {lab_pin.sym} 800 650 2 0 {name=l91 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 800 710 2 0 {name=l92 sig_type=std_logic lab=VSS}
-T {estimated wire load} 820 720 0 0 0.2 0.2 {}
-C {capa.sym} 960 680 0 0 {name=CwFB1 m=1 value=2f}
-C {lab_pin.sym} 960 650 2 0 {name=l93 sig_type=std_logic lab=FB1}
-C {lab_pin.sym} 960 710 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {estimated wire load} 980 720 0 0 0.2 0.2 {}
-C {capa.sym} 1120 680 0 0 {name=CwFB2 m=1 value=2f}
-C {lab_pin.sym} 1120 650 2 0 {name=l95 sig_type=std_logic lab=FB2}
-C {lab_pin.sym} 1120 710 2 0 {name=l96 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1140 720 0 0 0.2 0.2 {}
-C {capa.sym} 1280 680 0 0 {name=CwFB3 m=1 value=2f}
-C {lab_pin.sym} 1280 650 2 0 {name=l97 sig_type=std_logic lab=FB3}
-C {lab_pin.sym} 1280 710 2 0 {name=l98 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1300 720 0 0 0.2 0.2 {}
-T {0.1 fF per um of half-perimeter route plus 1 fF per via stack, 2 fF on a net of fewer than three devices} -100 780 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 420 0 0 {name=CBYP2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} 740 390 2 0 {name=l99 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 740 450 2 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 420 0 0 {name=CBYP3 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 390 2 0 {name=l101 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 840 450 2 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 420 0 0 {name=CBYP4 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} 940 390 2 0 {name=l103 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 940 450 2 0 {name=l104 sig_type=std_logic lab=VSS}
+T {RF bypass on M1 gate, 2.07 pF at cap low against 1.5 nH to C_ext, in four 17 x 17 parts because the kit's MIM is at most 30 um a side} 980 390 0 0 0.25 0.25 {}

@@ -8,7 +8,7 @@ The body of res_xhigh_po is a behavioural element whose value depends on its own
 
 ## Fix
 
-benches/noise.sp measures R_fb from the shift of OUTAMP against VREF under a 100 pA test current into VREF, then sets a linear resistor of that value, shorted by a 0 V source, whose noise current a CCCS puts across R_fb. The kit's own contribution is still printed (vn_rfb_kit_uv) so that a model that starts to make noise will show up as a doubled figure.
+benches/noise.sp measures R_fb from the shift of OUTAMP against VREF under a 100 pA test current into VREF, then sets a linear resistor of that value, shorted by a 0 V source, whose noise current a CCCS puts across R_fb. The kit's own contribution was printed beside it (vn_rfb_kit_uv) until the detector was drawn. The extracted netlist renumbers the detector's devices and splits R_fb into 32 segments, so the bench no longer names any detector device and that check is gone.
 
 The bias block's R1-R3 have the same problem and are treated the same way in benches/noise.sp, at the value that the bias cell's own bench uses. That copy follows the bias cell's drawn size and must change with it.
 
