@@ -72,8 +72,21 @@ packet: netlists
 	@grep -E '^bits (sent|received)' $(PACKET_LOG) || { echo "packet bench printed no bits"; exit 1; }
 
 # SIGN-OFF
-check: netlists test
-	signoff run $(CONFIG)
+# Every configuration in signoff/ runs at once, each into its own log, and the logs are printed
+# in turn; a configuration that ends in SIGNOFF FAIL or ERROR fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: netlists layouts test
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: netlists
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

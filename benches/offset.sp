@@ -1,6 +1,12 @@
 offset: comparator trip point at the reset code by a slow ramp, against the detector's VREF
 .include spice/arcwake_comparator.spice
 .include benches/board.spice
+* The cells around the pair, for the configuration in which only the pair is a cell. signoff
+* drops these copies wherever it supplies the cells itself.
+.include build/xschem/arcwake_bias.spice
+.include build/xschem/arcwake_ladder.spice
+.include build/xschem/arcwake_comp_stage.spice
+.include build/xschem/arcwake_detector.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

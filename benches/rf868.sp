@@ -1,5 +1,8 @@
 rf868: rectified current of M1 at 868 MHz over its value at 1 MHz, 5 mV at the pin
 .include benches/board.spice
+* The bias cell, for the configuration in which only the detector is a cell. signoff drops this
+* copy wherever it supplies the cells itself.
+.include build/xschem/arcwake_bias.spice
 
 * pin amplitude and carrier of each run
 .param pin_a=5m freq_a=868meg pin_b=5m freq_b=1meg

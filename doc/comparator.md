@@ -1,10 +1,10 @@
 # Comparator and trim ladder
 
-The comparator decides whether OUTAMP (INN) lies below VREF (INP) by more than a threshold of about 3 mV. Its threshold is moved by the voltage between the n-wells of its two input devices, which the trim ladder sets from the code on SEL[4:0]. DOUT is high while a carrier is present.
+The comparator decides whether OUTAMP (INN) lies below VREF (INP) by more than a threshold of about 9 mV. Its threshold is moved by the voltage between the n-wells of its two input devices, which the trim ladder sets from the code on SEL[4:0]. DOUT is high while a carrier is present.
 
 ## Circuit
 
-arcwake_comp_pair holds the PMOS input pair, four fingers of pfet_01v8 (W 50, L 0.5) per side with two dummies in each well. The well of the INP device is WP and the well of the INN device is WN. Raising a well raises that device's threshold by (n_p - 1) times the step, with n_p - 1 near 0.25, so the comparator threshold moves by about a quarter of WP - WN.
+arcwake_comp_pair holds the PMOS input pair, four fingers of pfet_01v8 (W 50, L 0.5) per side. It is drawn (layout/arcwake_comp_pair.tcl) as one row of six n-wells: a dummy finger, two wells of two INP fingers and two of INN fingers in the order A B B A, and a dummy finger. The two A wells are joined to WP and the two B wells to WN, and the dummies are shorted to WP on the left and WN on the right. The well of the INP device is WP and the well of the INN device is WN. Raising a well raises that device's threshold by (n_p - 1) times the step, with n_p - 1 near 0.25, so the comparator threshold moves by about a quarter of WP - WN.
 
 arcwake_comp_stage contains the rest:
 
@@ -15,9 +15,9 @@ arcwake_comp_stage contains the rest:
 - a current-starved stage (one unit source, one unit sink, 0.5 nA) whose limiting devices are bypassed once the buffer has switched, so its output snaps through the buffer's threshold,
 - a buffer of two inverters that drives DOUT.
 
-arcwake_ladder is a string of 32 res_xhigh_po units (W 0.35, L 152, 1.12 MOhm each) from VDD, carried by four unit sinks on VBN (2 nA). Its taps therefore lie 2.24 mV apart within 72 mV of VDD. A five-level tree of PMOS pass devices puts tap SEL on WP (tap 0 is the bottom of the string), and WN is fixed at tap 19. Each select line has its own inverter for its complement. Because the ladder's resistors are the reference resistor's type and its current is a reference current, the step follows n V_T ln K and not the resistor corner.
+arcwake_ladder is a string of 32 res_xhigh_po units (W 0.35, L 152, 1.12 MOhm each) from VDD, carried by four unit sinks on VBN (2 nA). Its taps therefore lie 2.24 mV apart within 72 mV of VDD. A five-level tree of PMOS pass devices puts tap SEL on WP (tap 0 is the bottom of the string), and WN is fixed at tap 29. Each select line has its own inverter for its complement. Because the ladder's resistors are the reference resistor's type and its current is a reference current, the step follows n V_T ln K and not the resistor corner.
 
-At the reset code 10000b WP sits three taps below WN, which with the pair's own systematic offset puts the threshold 3.5 mV below INP at tt.
+At the reset code 10000b WP sits thirteen taps below WN, which with the pair's own systematic offset puts the threshold 8.8 mV below INP at tt. That distance is set by the detector's noise, not by the smallest step (false-wakeups.md, notes/ladder-reset-threshold.md). Code 31 puts WP above WN and the threshold near zero.
 
 ## Ports
 
