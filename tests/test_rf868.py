@@ -155,6 +155,7 @@ def run_case(name, folder):
             old, new = line.split()[1:]
             body = [text.replace(old, new) for text in body]
     body = [text.replace(".include benches/", f".include {ROOT}/benches/") for text in body if text.strip().lower() != ".end"]
+    body = [text for text in body if not text.startswith(".include build/xschem/")]
     lines = [f"* {name} at tt", f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27"]
     lines += [f".include {cell}" for cell in CELLS] + body + [".param vdd=1.2"]
     lines += [line for line in case if line.startswith(".param")] + [".end"]
