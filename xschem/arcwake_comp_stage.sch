@@ -79,7 +79,7 @@ C {lab_pin.sym} 220 -120 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -150 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {MLC: clamp diode, 1/40 of MLN, sets the gain near 30 and holds LN within 0.1 V above balance} 260 -170 0 0 0.15 0.15 {}
 T {SECOND STAGE} -600 0 0 0 0.5 0.5 {}
-T {MGS1-MGS3: 1.5 nA, three unit sources on VBP against MG} -600 50 0 0 0.2 0.2 {}
+T {MGS1-MGS3: 1.5 nA, three unit sources on VBPS against MG} -600 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 150 0 0 {name=MG L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 120 0 1 {name=l45 sig_type=std_logic lab=X}
 C {lab_pin.sym} -620 150 0 0 {name=l46 sig_type=std_logic lab=LN}
@@ -88,19 +88,33 @@ C {lab_pin.sym} -580 150 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {MG: lvt, 1 um^2, trips within 20 mV of the MLP V_GS with little load on LN} -540 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 150 0 0 {name=MGS1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 120 0 1 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -220 150 0 0 {name=l50 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -220 150 0 0 {name=l50 sig_type=std_logic lab=VBPS}
 C {lab_pin.sym} -180 180 0 1 {name=l51 sig_type=std_logic lab=X}
 C {lab_pin.sym} -180 150 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MGS2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l53 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 150 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -20 150 0 0 {name=l54 sig_type=std_logic lab=VBPS}
 C {lab_pin.sym} 20 180 0 1 {name=l55 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 150 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=MGS3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 150 0 0 {name=l58 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 180 150 0 0 {name=l58 sig_type=std_logic lab=VBPS}
 C {lab_pin.sym} 220 180 0 1 {name=l59 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 sig_type=std_logic lab=VDD}
+T {MGD, MGK: a local copy of VBP for MGS1-MGS3 (one unit diode on one unit sink, 0.5 nA). At X = VDD the MGS devices sit in triode, and their gate charge on leaving it moved VBP, and with it I_det and OUTAMP, by a few mV on every DOUT edge} 400 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MGD L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 120 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 150 0 0 {name=l122 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 520 180 0 1 {name=l123 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 520 150 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=MGK L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 120 0 1 {name=l125 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 680 150 0 0 {name=l126 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 180 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 150 0 1 {name=l128 sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 -700 0 0 {name=Cw_vbps m=1 value=5f}
+C {lab_pin.sym} 2800 -730 0 1 {name=l129 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 2800 -670 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {STARVED OUTPUT} -600 300 0 0 0.5 0.5 {}
 T {MOP, MON: 0.5 nA each way, one unit source and one unit sink. MOB, MNB (minimum size) bypass them once Z has switched, so Y snaps through the threshold of MBP/MBN} -600 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 450 0 0 {name=MOP L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

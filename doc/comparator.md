@@ -11,7 +11,7 @@ arcwake_comp_stage contains the rest:
 - a tail of six unit sources on VBP (3 nA),
 - PMOS cascodes with their gates on VSS, which keep the wide pair's drains off the gain node LN and need no bias,
 - an NMOS mirror load (W 10, L 4) and a small clamp diode on LN (1/40 of the mirror), which set the first-stage gain near 30 and keep LN within 0.1 V above balance, so the stage recovers quickly from saturation,
-- a second stage, one small lvt NMOS against three unit sources (1.5 nA), whose output X swings rail to rail,
+- a second stage, one small lvt NMOS against three unit sources (1.5 nA), whose output X swings rail to rail. The three sources take their gate from VBPS, a local copy of VBP made by one unit diode on one unit sink (0.5 nA), because their gate charge moves as they leave triode and on VBP it would reach the detector's I_det (notes/comparator-second-stage-kick.md),
 - a current-starved stage (one unit source, one unit sink, 0.5 nA) whose limiting devices are bypassed once the buffer has switched, so its output snaps through the buffer's threshold,
 - a buffer of two inverters that drives DOUT.
 
@@ -36,6 +36,7 @@ spice/arcwake_comparator.spice joins the pair and the stage and was not changed.
 | tail | 3 nA |
 | second stage, DOUT high | 1.5 nA |
 | second stage, DOUT low | leakage |
+| VBPS copy for the second stage | 0.5 nA |
 | starved stage and buffer, static | 1 to 3 pA |
 | ladder | 2 nA |
 

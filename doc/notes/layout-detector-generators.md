@@ -8,7 +8,7 @@ The first build of layout/arcwake_detector.tcl printed "Mcon width must be at le
 
 ## Size limit of the MIM generator
 
-The schematic's RF bypass was one cap_mim_m3_1 of 34 x 34 um. The kit's generator stops at 30 um a side (wmax and lmax in sky130A.tcl). Asked for 34 x 34 through `magic::gencell`, it printed "Capacitor width must be <= 30.0" and drew 30 x 30 um (checked in a scratch Magic session), a size that no longer matches the schematic. Neither DRC deck has a maximum MIM size, so only the generator refuses it.
+The schematic's RF bypass was one cap_mim_m3_1 of 34 x 34 um. The kit's generator stops at 30 um a side (wmax and lmax in sky130A.tcl). Asked for 34 x 34 through `magic::gencell`, it printed "Capacitor width must be <= 30.0" and drew 30 x 30 um (checked in a scratch Magic run), a size that no longer matches the schematic. Neither DRC deck has a maximum MIM size, so only the generator refuses it.
 
 The bypass is now four 17 x 17 um MIMs in parallel, in the schematic (CBYP1 to CBYP4) and in the layout (a 2 x 2 array on one shared m3 bottom plate). The area is unchanged at 1156 um^2. The perimeter doubles, which adds a little capacitance. The values below come from a plain ngspice AC run of the kit's model alone at 1 MHz, with no layout.
 
