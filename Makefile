@@ -67,7 +67,7 @@ false-wakeups: netlists layouts
 	$(call run_records,records/false_wakeups.toml,noise,tt_code31 tt_code30 tt_code29 tt_code28)
 
 # MAIN JOB
-packet: netlists
+packet: netlists layouts
 	signoff sim $(CONFIG) packet --corner tt
 	@grep -E '^bits (sent|received)' $(PACKET_LOG) || { echo "packet bench printed no bits"; exit 1; }
 

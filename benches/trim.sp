@@ -20,6 +20,11 @@ xsel2 sel2 0 board_sel_bit high={vdd} half={4*period}
 xsel1 sel1 0 board_sel_bit high={vdd} half={2*period}
 xsel0 sel0 0 board_sel_bit high={vdd} half={period}
 
+* LADDER STARTED NEAR ITS TAPS
+* The res_xhigh_po string has false operating points with its tree nodes volts below ground and
+* WP far from its tap, which an operating point found in one mismatch sample at slow.
+.nodeset v(wp)={vdd-0.072} v(wn)={vdd-0.007}
+
 * DETECTOR WITH ITS BOARD
 * INP is the detector's own VREF, held by C_ext, as in the IP.
 xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
