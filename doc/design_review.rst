@@ -121,7 +121,7 @@ The first circuit was read as netlists and benches and its CI run repeated. Then
    * - R3-7
      - The false wake-up estimate had no defined band, the old fixed tap gave 8.3 mV at slow, and the board's leakage offset flattered the estimate.
      - high
-     - The estimate weights OUTAMP's spectrum against VREF (0.1 Hz to 1 MHz) by the comparator's small-signal response from INN to its second stage, measured on a copy held at its trip point, whose band is 2.1 to 3.6 kHz. Leakage is removed for the estimate. A counted noise-only run at the first code whose estimate falls to 300 a second checks it (doc/false-wakeups.md).
+     - The estimate weights OUTAMP's spectrum against VREF (0.1 Hz to 1 MHz) by the comparator's small-signal response from INN to its second stage, measured on a copy held at its trip point, whose band is 2.0 to 3.7 kHz. Leakage is removed for the estimate. A counted noise-only run at the first code whose estimate falls to 300 a second checks it within a factor of 5 below and 2 above, and found 0.32 to 0.70 of the estimate (doc/false-wakeups.md).
      - noise bench (rows false_wakeups, wakeup_check_code, wakeup_count); tests/test_wakeups.py
    * - R3-8
      - Timing every start-up record from its first sample makes a 20 ms ramp or a dip fail 5 ms whatever the circuit does.
@@ -131,5 +131,7 @@ The first circuit was read as netlists and benches and its CI run repeated. Then
    * - R3-10
      - Every res_xhigh_po segment of the extracted R_fb is a behavioural element, so a finely cut R_fb would slow the rf868 and packet benches past CI's time.
      - low
-     - R_fb is drawn as 32 equal segments of 221.25 um, eight a schematic device, and LVS merges them back. The rf868 bench takes about 5.4 minutes a corner on the extracted detector against 2.1 on the schematic.
+     - R_fb is drawn as 32 equal segments of 221.25 um, eight a schematic device, and LVS merges them back. Run alone at tt, the rf868 bench took 5.4 minutes on the extracted detector against 2.1 on the schematic, and CI stays near 17 minutes.
      - CI time of the rf868 and packet benches, in the README
+
+A further failure was met while the noisy packet was brought up: the comparator's second-stage sources kicked VBP on every DOUT edge and, through I_det, pushed OUTAMP back towards the threshold. It was not a review finding. The fix and its run are in doc/notes/comparator-second-stage-kick.md, and the rows packet_extra_edges and wakeup_count cover it.

@@ -1,6 +1,6 @@
 # arcwake
 
-arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a millivolt carrier at RFIN into a 1 kbit/s bitstream at DOUT and draws about 16 nA from a single 1.1 to 1.3 V supply. An active low-pass envelope detector rectifies the carrier and makes its own threshold reference VREF. A continuous-time comparator, whose threshold is set through the n-wells of its PMOS input pair, slices the detector's output. A five-bit resistor ladder trims that threshold, and a nanoamp beta-multiplier reference biases everything.
+arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a millivolt carrier at RFIN into a 1 kbit/s bitstream at DOUT and draws about 16.5 nA from a single 1.1 to 1.3 V supply. An active low-pass envelope detector rectifies the carrier and makes its own threshold reference VREF. A continuous-time comparator, whose threshold is set through the n-wells of its PMOS input pair, slices the detector's output. A five-bit resistor ladder trims that threshold, and a nanoamp beta-multiplier reference biases everything.
 
 ```
           VDD 1.1-1.3 V
@@ -15,49 +15,76 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), in the CI run of commit 7f7d781, repeated with the same figures on 5ef5c70: `make check` on a clean clone, which ran `signoff run signoff/arcwake.toml` at the three corners. That run ended SIGNOFF OPEN, with only the rows of signoff/pending failing. No figure here comes from an extracted layout or from the model.
+All figures below come from the CI run of commit 8b06437: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. The whole-circuit configuration signoff/arcwake.toml ended SIGNOFF OPEN with only the rows of signoff/pending failing; signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. No figure here comes from the model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current, no input (idle) | at most 40 nA | 16.0 nA | 12.4 nA | 22.2 nA |
-| rectified step, 5 mV at 1 MHz (step) | at least 3 mV | 13.6 mV | 15.9 mV | 10.8 mV |
-| 868 MHz over 1 MHz rectified current (rf868) | at least 0.7 | 1.018 | 1.018 | 1.017 |
-| sensitivity estimate (noise) | at most 6 mV | 4.09 mV | 3.68 mV | 4.74 mV |
-| packet bit errors, 16 bits at 7 mV (packet) | 0 | 0 | 0 | 0 |
-| offset sigma, 30 samples (offset) | at most 2 mV | 1.14 mV | | |
-| trim range below the reset threshold (trim) | at least 6 mV | 9.63 mV | 8.98 mV | 11.07 mV |
-| trim range above the reset threshold (trim) | at least 6 mV | 8.92 mV | 8.31 mV | 10.25 mV |
-| largest trim step (trim) | at most 1 mV | 0.63 mV | 0.64 mV | 0.76 mV |
-| reference start-up (startup) | at most 5 ms | 1.89 ms | 2.58 ms | 1.35 ms |
-| detector start-up with C_ext (settle) | at most 5 s | 0.85 s | 1.54 s | 0.40 s |
+| supply current, no input (idle) | at most 40 nA | 16.5 nA | 12.8 nA | 22.9 nA |
+| rectified step, 5 mV at 1 MHz (step) | at least 3 mV | 13.3 mV | 15.8 mV | 10.7 mV |
+| 868 MHz over 1 MHz rectified current, extracted detector (rf868) | at least 0.7 | 1.017 | 1.017 | 1.017 |
+| sensitivity estimate (noise) | at most 6 mV | 4.06 mV | 3.65 mV | 4.70 mV |
+| packet bit errors, 16 bits at 7 mV with the detector's noise (packet) | 0 | 0 | 0 | 0 |
+| offset sigma, 30 samples, extracted pair (offset) | at most 2 mV | 1.05 mV | 1.06 mV | 1.06 mV |
+| trim range below the reset threshold (trim) | at least 6 mV | 9.25 mV | 8.72 mV | 10.39 mV |
+| trim range above the reset threshold (trim) | at least 6 mV | 8.52 mV | 8.09 mV | 9.63 mV |
+| largest trim step (trim) | at most 1 mV | 0.63 mV | 0.57 mV | 0.69 mV |
+| reference start-up, 100 us ramp (startup) | at most 5 ms | 1.88 ms | 2.56 ms | 1.34 ms |
+| detector start-up with C_ext (settle) | at most 5 s | 0.85 s | 1.55 s | 0.40 s |
 | detector loop phase margin (loop) | at least 45 deg | 90.9 deg | 90.8 deg | 91.1 deg |
 
-The project's own rows, from the same run:
+The offset sigma at slow and fast is the project row offset_sigma_corners, in signoff/arcwake_comp_pair.toml; the locked row is at tt. The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| comparator delay to 1.5 mV final overdrive (delay) | at most 150 us | 93 us | 120 us | 82 us |
-| latest DOUT rise in the packet (packet) | at most 300 us | 75 us | 96 us | 61 us |
-| latest DOUT fall in the packet (packet) | at most 600 us | 211 us | 290 us | 147 us |
-| bias noise at M1's gate (noise) | at most 20 uV | 13.9 uV | 12.4 uV | 16.3 uV |
-| follower gain X to OUTAMP (loop) | at least 0.6 | 0.707 | 0.708 | 0.701 |
-| detector output pole (loop) | at least 1 kHz | 1.55 kHz | 1.11 kHz | 2.31 kHz |
-| g_m1 R_o (loop) | at least 30 | 78.6 | 83.6 | 71.3 |
-| detector source headroom (loop) | at least 100 mV | 206 mV | 257 mV | 138 mV |
-| comparator tail headroom (trim) | at least 100 mV | 312 mV | 169 mV | 486 mV |
+| false wake-ups at the reset code, estimate (noise) | at most 1 an hour | 1.5e-4 | 3.1e-4 | 2.2e-6 |
+| estimate at the counted code (noise) | 100 to 300 a second | 180 | 172 | 126 |
+| counted over estimated rises at that code (noise) | 0.2 to 2 | 0.50 | 0.70 | 0.32 |
+| DOUT edges beyond the packet's own (packet) | 0 | 0 | 0 | 0 |
+| comparator delay to 1.5 mV final overdrive (delay) | at most 150 us | 101 us | 133 us | 82 us |
+| latest DOUT rise in the packet (packet) | at most 300 us | 151 us | 170 us | 156 us |
+| latest DOUT fall in the packet (packet) | at most 600 us | 164 us | 255 us | 101 us |
+| bias noise at M1's gate (noise) | at most 20 uV | 13.6 uV | 12.1 uV | 15.9 uV |
+| follower gain X to OUTAMP (loop) | at least 0.6 | 0.707 | 0.708 | 0.702 |
+| detector output pole (loop) | at least 1 kHz | 1.52 kHz | 1.09 kHz | 2.25 kHz |
+| g_m1 R_o (loop) | at least 30 | 78.6 | 83.5 | 71.3 |
+| detector source headroom (loop) | at least 100 mV | 206 mV | 256 mV | 139 mV |
+| comparator tail headroom (trim) | at least 100 mV | 387 mV | 204 mV | 617 mV |
+| reference start-up after a dip to 0.3 V (startup) | at most 5 ms | 1.77 ms | 2.40 ms | 1.24 ms |
+| reference start-up, 20 ms ramp (startup) | at most 5 ms | 0 ms | 0.17 ms | 0 ms |
+| reference start-up, 1 us ramp (startup) | at most 5 ms | 1.78 ms | 2.46 ms | 1.24 ms |
+| reference branch current in every bench from an operating point | 1.2 to 3 nA | 1.98 nA | 1.54 nA | 2.73 nA |
 
-The step is 0.83 of the source-driven law at every corner (law_ratio, step bench). The fast-corner supply current, 22.2 nA as simulated, becomes about 24.6 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (1.53 against the simulated 1.38 from tt to fast, doc/notes/bias-resistor.md), and the trim register's leakage of up to 6 nA at that corner is still to be added. The packet bench took 8.7 minutes at tt on one thread with one other simulation beside it, and 9 to 12 minutes a corner inside the CI run, where eight simulations share the machine. The whole CI run took 15 minutes on 8 cores.
+The start-up cases are timed from the moment the supply reaches its final value; on a 20 ms ramp the reference at tt and fast has settled before the ramp ends. The reference current row stands once for each of the eleven benches that start from an operating point, and all of them read the same figure.
 
-The rows on the model, the trim register and its flow are not measured yet, and the packet and rf868 rows, which the specification states on the extracted core, are met on the schematic only. Both are listed in signoff/pending.
+The reset threshold is 8.8, 8.2 and 10.3 mV below VREF at tt, slow and fast (comparator copy bisected in the noise bench). The step is 0.81 to 0.82 of the source-driven law at every corner (law_ratio, step bench). The fast-corner supply current, 22.9 nA as simulated, becomes about 25.4 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (1.53 against the simulated 1.38 from tt to fast, doc/notes/bias-resistor.md), and the trim register's leakage of up to 6 nA at that corner is still to be added.
+
+The whole CI run took 17 minutes on 8 cores with the three configurations running at once. The longest benches there were the rf868 bench (10 to 11 minutes a corner, two extracted detectors of 32 resistor segments each, against about 2 minutes on the schematic), the noise bench (7 to 11 minutes, with its counted 100 ms transient) and the packet bench (6 to 8.5 minutes).
+
+The rows on the model, the trim register and its flow are not measured yet and are listed in signoff/pending, with the other open items.
+
+## Layout
+
+The detector and the comparator input pair are drawn by layout/arcwake_detector.tcl and layout/arcwake_comp_pair.tcl, which place the kit's devices with Magic's generators and draw every wire themselves. `make layouts` builds them into build/layout. Both pass Magic's full DRC and the kit's KLayout deck with no error and match their schematics in netgen (signoff's drc and lvs checks in the run above).
+
+| cell | size | area | wiring capacitance | arrangement |
+|---|---|---|---|---|
+| arcwake_detector | 80 x 227 um | 18,075 um^2 | 325 fF | R_fb as 32 equal res_xhigh_po segments of 221.25 um in one array, M1 and M2 in one substrate ring, I_det (8) and I_fol (6) units in rows with a dummy at each end, C_o and the bypass (four 17 x 17 um) as MIMs with their bottom plates on VSS |
+| arcwake_comp_pair | 25 x 58 um | 1,443 um^2 | 252 fF | dummy, A, B, B, A, dummy over six n-wells, two fingers of W 50, L 0.5 in each active well, the A wells joined to WP and the B wells to WN, equal straps to TAIL, DP and DN |
+
+X and FB1 to FB3 are labelled in the detector's top cell as well as every port, so the benches probe them by name. doc/img holds a picture of each layout, made by layout/render.py (`make images`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells and runs the main job, the packet bench at tt, printing the bits sent and received |
-| `make check` | runs the measurement tests and `signoff run signoff/arcwake.toml` |
+| `make` | netlists the xschem cells, builds the layouts and runs the main job, the packet bench at tt, printing the bits sent and received |
+| `make check` | runs the measurement tests and `signoff run` on every configuration in signoff/ |
+| `make layouts` | draws the detector and the input pair into build/layout |
+| `make images` | renders doc/img from the built layouts |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make false-wakeups` | runs the noise bench at tt with its counted code forced to 31 down to 28, outside CI (doc/false-wakeups.md) |
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict. Only SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and everything that is not yet met or not yet built is listed in signoff/pending, which CI prints. `.ci/run` is what CI calls.
+The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. Until then the whole-circuit run ends SIGNOFF OPEN, and everything that is not yet met or not yet built is listed in signoff/pending, which CI prints. `.ci/run` is what CI calls.
 
 ## Ports
 
@@ -74,10 +101,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | cell | source | contents |
 |---|---|---|
 | arcwake_bias | xschem/arcwake_bias.sch | beta multiplier, K = 8, 2 nA a branch, latched start-up, 12 pF filter from VBP to VDD |
-| arcwake_detector | xschem/arcwake_detector.sch | M1 and M2 (nfet_01v8_lvt), I_det 4 nA, I_fol 3 nA, R_fb 52 MOhm, C_o and RF bypass MIMs |
-| arcwake_comp_pair | xschem/arcwake_comp_pair.sch | pfet_01v8 input pair, 100 um^2 a side, one n-well each, with dummies |
-| arcwake_comp_stage | xschem/arcwake_comp_stage.sch | tail, cascodes, clamped NMOS load, second stage, starved stage, DOUT buffer |
-| arcwake_ladder | xschem/arcwake_ladder.sch | 32 res_xhigh_po units fed with 2 nA, five-level PMOS tree for WP, WN at tap 19 |
+| arcwake_detector | xschem/arcwake_detector.sch, layout/arcwake_detector.tcl | M1 and M2 (nfet_01v8_lvt), I_det 4 nA, I_fol 3 nA, R_fb 52 MOhm, C_o and RF bypass MIMs |
+| arcwake_comp_pair | xschem/arcwake_comp_pair.sch, layout/arcwake_comp_pair.tcl | pfet_01v8 input pair, 100 um^2 a side, two n-wells a side in A B B A, with a dummy at each end |
+| arcwake_comp_stage | xschem/arcwake_comp_stage.sch | tail, cascodes, clamped NMOS load, second stage on a local copy of VBP, starved stage, DOUT buffer |
+| arcwake_ladder | xschem/arcwake_ladder.sch | 32 res_xhigh_po units fed with 2 nA, five-level PMOS tree for WP, WN at tap 29 |
 | arcwake_comparator | spice/arcwake_comparator.spice | pair and stage |
 | arcwake_afe | spice/arcwake_afe.spice | the four blocks |
 
@@ -85,20 +112,25 @@ Every current is a whole number of unit devices on VBP (pfet_01v8, W 1, L 16) or
 
 ## Benches
 
-The benches are plain ngspice decks in benches/, run by signoff at three corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C, high resistors and capacitors) and fast (ff, 1.3 V, 70 C, low resistors and capacitors). The board parts are in benches/board.spice: the 47 nF C_ext with 50 mOhm ESR, 0.5 nH ESL, 1.5 nH of pin and package and 10 GOhm leakage; the 868 MHz matching network (series 0.418 pF, shunt 23.8 nH of Q = 30, 1 pF of pin and pad); a 50 Ohm generator; SEL drivers of 1 kOhm; and DOUT's maximum load. Packet benches use a 1 MHz carrier from the settled operating point.
+The benches are plain ngspice decks in benches/, run by signoff at three corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C, high resistors and capacitors) and fast (ff, 1.3 V, 70 C, low resistors and capacitors). The board parts are in benches/board.spice: the 47 nF C_ext with 50 mOhm ESR, 0.5 nH ESL, 1.5 nH of pin and package and an insulation resistance of 10 GOhm at 27 C that falls a decade per 100 C; the 868 MHz matching network (series 0.418 pF, shunt 23.8 nH of Q = 30, 1 pF of pin and pad); a 50 Ohm generator; SEL drivers of 1 kOhm; DOUT's maximum load; a copy of one reference branch whose current every bench that starts from an operating point prints; and a copy of the comparator, with a bias block of its own, whose offset the noise bench bisects to find a code's threshold. Packet benches use a 1 MHz carrier from the settled operating point.
 
-Two simulator settings matter:
+ngspice's devices are silent in transient, so the noise of the detector enters the packet and noise benches as a seeded Gaussian sequence (trrandom) in series with the generator, whose density each deck sets from its own .noise so that OUTAMP carries the noise that .noise gives there (doc/false-wakeups.md).
+
+Three simulator settings matter:
 - The transient benches with a carrier use Gear integration with a 200 ns step limit. The trapezoidal rule rings on the stiff RF pin and reads the rectified step 4% high even at 50 ns, while Gear moves it by 0.2% between 200 ns and 50 ns (doc/notes/benches-integration.md).
-- The bias block's start-up latch has an unstable balance point that an operating point can land on, so the whole-circuit decks start it released with a .nodeset.
+- The bias block's start-up latch has an unstable balance point that an operating point can land on, so the whole-circuit decks start it released with a .nodeset, and every bench that starts from an operating point bounds the reference current it runs on.
+- The ladder's res_xhigh_po string has false operating points, so every deck that holds it seeds WP and WN near their taps (doc/notes/ladder-reset-threshold.md).
 
-The Python measurements (benches/packet.py, settling.py and rf868.py) have their own tests in tests/, which `make check` runs first.
+The Python measurements (benches/packet.py, settling.py, rf868.py and wakeups.py) have their own tests in tests/, which `make check` runs first.
 
 ## Estimated wire loads
 
-Every internal net of a leaf cell carries a capacitor to VSS named Cw_NET: 0.1 fF per um of route, where the route is taken as the half-perimeter of the net's devices laid side by side, plus 1 fF for each via stack, and 2 fF for a net with fewer than three devices, rounded to 1 fF. They will be removed once the blocks are drawn and extracted.
+Every internal net of the schematic leaf cells (bias, comparator stage, ladder) carries a capacitor to VSS named Cw_NET: 0.1 fF per um of route, where the route is taken as the half-perimeter of the net's devices laid side by side, plus 1 fF for each via stack, and 2 fF for a net with fewer than three devices, rounded to 1 fF. The detector and the input pair carry none, because they are simulated from their extracted layouts.
 
 ## Known limits
 
 - ngspice drops res_xhigh_po's temperature coefficient, so the reference current grows 1.38 times from tt to fast instead of 1.53 times. The fast-corner idle current is therefore also given with the coefficient completed by hand.
+- A leakage I_leak from VREF to VSS moves the threshold by I_leak R_fb, so C_ext must keep its insulation. The board part has 3.7 GOhm at 70 C, 37 pA at the fast corner's VREF of 0.137 V, which moves the threshold by 1.6 mV with R_fb at 44 MOhm, and the fast-corner packet bench receives every bit with it. C_ext must therefore keep at least 3.7 GOhm at 70 C. A leakier part has not been simulated.
 - The kit's res_xhigh_po body makes no noise in .noise, so the noise bench adds the thermal noise of R_fb and of the reference resistor back through copies (doc/notes/detector-rfb-noise.md). In weak inversion the kit's pfet_01v8 reads 0.4 to 0.5 of 2qI in .noise and its nfet_01v8 about 1.6 times (doc/notes/bias-noise.md).
-- The sensitivity figure is an estimate from .noise by the specification's formula, not a bit-error measurement.
+- The sensitivity and the false wake-up rate are estimates from .noise, not bit-error or event measurements. The counted check at a code near 200 crossings a second found 0.32 to 0.70 of the estimate, so the estimate is an upper bound there.
+- The start-up latch's balance point is still in the circuit. Benches avoid it with a .nodeset and the reference current rows would catch an operating point on it.

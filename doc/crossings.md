@@ -13,7 +13,7 @@ The benches are bias (the reference with its consumers' unit loads), loop (the d
 
 ## Results
 
-`make crossings` on commit 4eb9cf6. Every row of those benches is met at every crossing, and no block stopped working.
+`make crossings` on commit df32da1. Every row of those benches is met at every crossing, and no block stopped working.
 
 | figure | row limit | slow_cold_typical_passives | fast_hot_low_supply | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|
@@ -25,11 +25,11 @@ The benches are bias (the reference with its consumers' unit loads), loop (the d
 | output pole (Hz) | at least 1000 | 1383 | 2198 | 1795 | 1395 |
 | g_m1 R_o | at least 30 | 83.8 | 71.2 | 84.1 | 70.2 |
 | detector headroom (mV) | at least 100 | 261 | 138 | 266 | 128 |
-| comparator delay (us) | at most 150 | 103.6 | 73.5 | 86.6 | 105.1 |
-| reset threshold, trim bench (mV) | none | -8.59 | -10.71 | -8.60 | -10.76 |
-| trim range below the reset threshold (mV) | at least 6 | 8.80 | 10.61 | 8.82 | 10.61 |
-| trim range above the reset threshold (mV) | at least 6 | 8.14 | 9.81 | 8.19 | 9.79 |
-| largest trim step (mV) | at most 1 | 0.616 | 0.716 | 0.593 | 0.697 |
+| comparator delay (us) | at most 150 | 116.6 | 75.3 | 99.6 | 102.7 |
+| reset threshold, trim bench (mV) | none | -8.54 | -10.66 | -8.52 | -10.84 |
+| trim range below the reset threshold (mV) | at least 6 | 8.78 | 10.61 | 8.80 | 10.58 |
+| trim range above the reset threshold (mV) | at least 6 | 8.12 | 9.74 | 8.13 | 9.74 |
+| largest trim step (mV) | at most 1 | 0.605 | 0.694 | 0.628 | 0.729 |
 | comparator tail headroom (mV) | at least 100 | 197 | 455 | 189 | 635 |
 
 The bias bench's own referral of the reference noise reads 22.3 uV at ff, 1.1 V, 70 C. It is not a row. The row reference_noise is taken in the noise bench with the detector's real gain, and that bench was not run at the crossings.
