@@ -15,7 +15,7 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the CI run of commit 8b06437: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. The whole-circuit configuration signoff/arcwake.toml ended SIGNOFF OPEN with only the rows of signoff/pending failing; signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. No figure here comes from the model.
+All figures below come from the CI run of commit 8b06437, repeated with the same figures on 6136f7b: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. The whole-circuit configuration signoff/arcwake.toml ended SIGNOFF OPEN with only the rows of signoff/pending failing; signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. No figure here comes from the model.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
