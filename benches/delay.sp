@@ -22,8 +22,7 @@ xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
 * LADDER STARTED NEAR ITS TAPS
-* The res_xhigh_po string has false operating points with its tree nodes volts below ground and
-* WP far from its tap, which an operating point found in one mismatch sample at slow.
+* The string has false operating points (doc/notes/ladder-reset-threshold.md).
 .nodeset v(wp)={vdd-0.036} v(wn)={vdd-0.007}
 xobserve vbp vobserve board_observer
 vobserve vobserve 0 {vdd}

@@ -21,8 +21,7 @@ xsel1 sel1 0 board_sel_bit high={vdd} half={2*period}
 xsel0 sel0 0 board_sel_bit high={vdd} half={period}
 
 * LADDER STARTED NEAR ITS TAPS
-* The res_xhigh_po string has false operating points with its tree nodes volts below ground and
-* WP far from its tap, which an operating point found in one mismatch sample at slow.
+* The string has false operating points (doc/notes/ladder-reset-threshold.md).
 .nodeset v(wp)={vdd-0.072} v(wn)={vdd-0.007}
 
 * DETECTOR WITH ITS BOARD
