@@ -33,3 +33,7 @@ tests/test_rf868.py runs the bench itself at tt with the overrides in tests/case
 | run A at 1 MHz from 50 Ohm, 5 mV | 1 | 0.999999 |
 | run A at 1 MHz from 50 Ohm, 10 mV | 4 (4.02 for an exponential) | 4.0228 |
 | no carrier | fails | fails |
+
+## Cell includes in the transistor tests
+
+Once rf868.sp included the bias cell's netlist itself, for the configuration in which only the detector is a cell, the known-answer runs in tests/test_rf868.py stopped with "Could not find include file", because they run the deck from a folder of their own and include the cells by absolute path. The tests now drop the deck's own `.include build/xschem/` lines, as signoff does when it supplies the cells.
