@@ -11,7 +11,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIG := signoff/arcwake.toml
 PACKET_LOG := build/signoff/arcwake.sim.packet/spec/packet/tt/post.log
 
-.PHONY: all netlists layouts images crossings false-wakeups packet check test clean
+.PHONY: all netlists layouts images crossings false-wakeups packet check test clean flow
 
 all: packet
 
@@ -27,6 +27,22 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory' -o $(abspath build/xschem) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# TRIM REGISTER NETLISTS
+# The register is mapped onto the kit's typical Liberty, and its SPICE places the kit's
+# transistor-level cells for the idle bench. Yosys gets TMPDIR=/tmp because abc hangs with a long one.
+.PHONY: logic-netlist
+logic-netlist: build/logic/arcwake_trim.v build/logic/arcwake_trim.spice
+
+build/logic/arcwake_trim.v: rtl/arcwake_trim.sv flow/synth.tcl
+	@mkdir -p build/logic
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl > /dev/null \
+	  || { tail -20 build/logic/synth.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+build/logic/arcwake_trim.spice: build/logic/arcwake_trim.v flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $@
 
 # LAYOUTS
 # Each script draws its cell in Magic and writes CELL.gds into the folder that it runs in.
@@ -66,17 +82,76 @@ crossings: netlists layouts
 false-wakeups: netlists layouts
 	$(call run_records,records/false_wakeups.toml,noise,tt_code31 tt_code30 tt_code29 tt_code28)
 
+# MODEL RECORDS
+# The long records on the real-number model at tt, run in Icarus by benches/model_records.py
+# (doc/model-records.md). The model and noise benches run first, side by side, where their
+# folders in build/records are missing.
+MODEL_RUN := build/records/model.tt
+NOISE_RUN := build/records/noise.tt
+
+.PHONY: model-records
+model-records: netlists layouts
+	@mkdir -p build/records
+	@for bench in model noise; do \
+	  [ -d build/records/$$bench.tt ] || ( signoff sim $(CONFIG) $$bench --corner tt --out build/records/$$bench.tt \
+	    > build/records/$$bench.tt.log 2>&1; echo "$$bench tt: exit $$?"; \
+	    grep -E "^row .*(missed|not measured)" build/records/$$bench.tt.log; true ) & \
+	done; wait
+	python3 benches/model_records.py --model $(MODEL_RUN)/spec/model/tt --noise $(NOISE_RUN)/spec/noise/tt \
+	  --out build/records/model_records.tt
+
+# CURVES
+# The step bench over the carrier amplitude at the three corners, outside CI, for doc/plots.py.
+# signoff sim exits non-zero here because the small amplitudes miss the 3 mV row, so each
+# point is checked for its figure in values.csv instead of the exit status.
+CURVE_AMPLITUDES := 1m,1.5m,2m,3m,5m,7m,10m,15m,20m
+CURVE_CORNERS := tt,slow,fast
+CURVE_JOBS ?= 3
+
+.PHONY: curves
+curves: netlists layouts
+	@mkdir -p build
+	signoff sim -j $(CURVE_JOBS) $(CONFIG) step --corner $(CURVE_CORNERS) --at amp=$(CURVE_AMPLITUDES) \
+	  --out build/curves > build/curves.log 2>&1; grep -E '^(step|row) ' build/curves.log; true
+	@missing=0; for corner in $$(echo $(CURVE_CORNERS) | tr , ' '); do \
+	  for amplitude in $$(echo $(CURVE_AMPLITUDES) | tr , ' '); do \
+	    grep -q "^rect_step,$$corner amp=$$amplitude," build/curves/spec/values.csv 2>/dev/null \
+	      || { echo "no step figure at $$corner amp=$$amplitude (build/curves.log)"; missing=1; }; \
+	  done; done; exit $$missing
+
+# PLOTS
+# doc/plots.py draws doc/img from a signoff run (RUNS=folder), build/curves and build/records.
+# matplotlib is pinned so that the committed PNGs come out alike when they are remade.
+RUNS ?= build/signoff/arcwake
+
+.PHONY: plots
+plots: build/venv/installed
+	build/venv/bin/python doc/plots.py --runs $(RUNS) --curves build/curves --records build/records \
+	  --out doc/img $(if $(PLOT),--only $(PLOT))
+
+build/venv/installed:
+	rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install matplotlib==3.11.2
+	touch $@
+
 # MAIN JOB
-packet: netlists layouts
+packet: netlists layouts logic-netlist
 	signoff sim $(CONFIG) packet --corner tt
 	@grep -E '^bits (sent|received)' $(PACKET_LOG) || { echo "packet bench printed no bits"; exit 1; }
+
+# TRIM REGISTER FLOW
+# The kit's OpenROAD flow from RTL to a routed layout, then the slack at both Liberty corners
+# and the router's violations.
+flow:
+	sh flow/run.sh build/flow
 
 # SIGN-OFF
 # Every configuration in signoff/ runs at once, each into its own log, and the logs are printed
 # in turn; a configuration that ends in SIGNOFF FAIL or ERROR fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists layouts test
+check: netlists layouts logic-netlist test
 	@mkdir -p build/check
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -39,7 +39,7 @@ First review
      - The fast-corner current grows 1.49 times once the resistor's temperature coefficient is counted, and the trim register leaks up to 6 nA there. An idle bench without either reads low.
      - medium
      - Analog total held near 16 nA at tt. The fast-corner idle current is given simulated and with the coefficient completed by hand. The register's kit cells join the idle bench when the register exists.
-     - idle bench at every corner (row idle_current); register part listed in signoff/pending (DR5_register)
+     - idle bench at every corner with the register's five flip-flops as kit transistors (row idle_current, figure i_trim_na); the routed clock tree's share estimated in doc/trim-register.md
    * - DR6
      - The first rf868 bench put the 1 MHz run behind the 868 MHz network and counted equal cycles, so the rectified current sat below the resolution.
      - medium
@@ -48,8 +48,8 @@ First review
    * - DR7
      - M1 is driven at its source, so its rectified current is n^2 times the gate-driven law, and a model on that law reads half the step.
      - medium
-     - The plan states the source-driven law. The step bench prints the measured step over that law (law_ratio 0.83 at every corner): M1 at L 1 rectifies about 0.88 of the ideal law, and the loop's high-pass corner takes the rest by 5 ms.
-     - step bench (law_ratio); model row model_step once the model exists
+     - The plan states the source-driven law. The step bench prints the measured step over that law (law_ratio 0.81 to 0.82 at every corner). With X held, M1 rectifies 0.93 of the ideal law (model bench, K_RECT), and the loop's high-pass droop over 5 ms takes the rest.
+     - step bench (law_ratio); model bench (row model_step, rect_law_ratio)
 
 Second review
 -------------
@@ -128,6 +128,11 @@ The first circuit was read as netlists and benches and its CI run repeated. Then
      - medium
      - Each added case is timed from the moment the supply reaches its final value again. The locked row stays on the 100 us ramp, timed from its start.
      - startup bench; tests/test_settling.py
+   * - R3-9
+     - A model scaled by its ratio to the step that it is judged against reads 0% for any circuit, and a fault that halves I_fol would vanish into the fitted ratio.
+     - medium
+     - Every model parameter comes from its own block run at the corner (the loop's .ac, the rectifier with X held, the comparator's ramps and step), never from the step. The model carries M1's 0.93 and the loop's droop and lands within 3% of the transistors' step (doc/model.md).
+     - model bench (rows model_step, model_packet); planted fault tests/faults/comparator_wells_swapped.patch, caught by model_packet
    * - R3-10
      - Every res_xhigh_po segment of the extracted R_fb is a behavioural element, so a finely cut R_fb would slow the rf868 and packet benches past CI's time.
      - low

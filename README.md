@@ -83,8 +83,13 @@ X and FB1 to FB3 are labelled in the detector's top cell as well as every port, 
 | `make images` | renders doc/img from the built layouts |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make false-wakeups` | runs the noise bench at tt with its counted code forced to 31 down to 28, outside CI (doc/false-wakeups.md) |
+| `make logic-netlist` | synthesises the trim register onto sky130_fd_sc_hd and writes its SPICE netlist for the idle bench |
+| `make flow` | takes the trim register through the kit's OpenROAD flow into build/flow and prints its slack and violations |
+| `make model-records` | runs the long records on the real-number model, outside CI (doc/model-records.md) |
+| `make curves` | runs the step bench over the carrier amplitude at the three corners, outside CI |
+| `make plots` | installs matplotlib in build/venv and draws the datasheet's curves into doc/img from a signoff run (RUNS=folder) |
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. Until then the whole-circuit run ends SIGNOFF OPEN, and everything that is not yet met or not yet built is listed in signoff/pending, which CI prints. `.ci/run` is what CI calls.
+The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. Until then the whole-circuit run ends SIGNOFF OPEN, and everything that is not yet met or not yet built is listed in signoff/pending, which CI prints. `.ci/run` is what CI calls.
 
 ## Ports
 
@@ -107,6 +112,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | arcwake_ladder | xschem/arcwake_ladder.sch | 32 res_xhigh_po units fed with 2 nA, five-level PMOS tree for WP, WN at tap 29 |
 | arcwake_comparator | spice/arcwake_comparator.spice | pair and stage |
 | arcwake_afe | spice/arcwake_afe.spice | the four blocks |
+| arcwake_trim | rtl/arcwake_trim.sv | five flip-flops loaded on TRIM_LD, reset to 10000b (doc/trim-register.md) |
+| arcwake_model | rtl/arcwake_model.sv | real-number model of arcwake_afe for Icarus Verilog (doc/model.md) |
 
 Every current is a whole number of unit devices on VBP (pfet_01v8, W 1, L 16) or VBN (nfet_01v8, W 1, L 16), each carrying 0.5 nA at tt. doc/comparator.md describes the comparator and the ladder, and doc/notes/ holds a short note on each design failure met so far.
 
