@@ -15,52 +15,30 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the CI run of commit 8b06437, repeated with the same figures on 6136f7b: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. The whole-circuit configuration signoff/arcwake.toml ended SIGNOFF OPEN with only the rows of signoff/pending failing; signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. No figure here comes from the model.
+All figures below come from the CI run of commit a498507: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. All three configurations, signoff/arcwake.toml, signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml, ended SIGNOFF PASS, with the three planted faults of the whole circuit caught. doc/datasheet.md holds every row of that run at every corner with its source.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current, no input (idle) | at most 40 nA | 16.5 nA | 12.8 nA | 22.9 nA |
+| supply current, no input, trim register included (idle) | at most 40 nA | 16.6 nA | 12.8 nA | 23.2 nA |
 | rectified step, 5 mV at 1 MHz (step) | at least 3 mV | 13.3 mV | 15.8 mV | 10.7 mV |
 | 868 MHz over 1 MHz rectified current, extracted detector (rf868) | at least 0.7 | 1.017 | 1.017 | 1.017 |
 | sensitivity estimate (noise) | at most 6 mV | 4.06 mV | 3.65 mV | 4.70 mV |
 | packet bit errors, 16 bits at 7 mV with the detector's noise (packet) | 0 | 0 | 0 | 0 |
-| offset sigma, 30 samples, extracted pair (offset) | at most 2 mV | 1.05 mV | 1.06 mV | 1.06 mV |
-| trim range below the reset threshold (trim) | at least 6 mV | 9.25 mV | 8.72 mV | 10.39 mV |
-| trim range above the reset threshold (trim) | at least 6 mV | 8.52 mV | 8.09 mV | 9.63 mV |
+| offset sigma, 30 samples, extracted pair (offset, pair configuration) | at most 2 mV | 1.05 mV | 1.06 mV | 1.06 mV |
+| trim range below / above the reset threshold (trim) | at least 6 mV | 9.25 / 8.52 mV | 8.72 / 8.09 mV | 10.39 / 9.63 mV |
 | largest trim step (trim) | at most 1 mV | 0.63 mV | 0.57 mV | 0.69 mV |
 | reference start-up, 100 us ramp (startup) | at most 5 ms | 1.88 ms | 2.56 ms | 1.34 ms |
 | detector start-up with C_ext (settle) | at most 5 s | 0.85 s | 1.55 s | 0.40 s |
 | detector loop phase margin (loop) | at least 45 deg | 90.9 deg | 90.8 deg | 91.1 deg |
+| model step against the transistors (model) | at most 15% | 2.8% | 1.9% | 2.7% |
+| longest run of equal bits on the model, stretch (model) | at least 8 | 32 | 48 | 24 |
+| 7 mV packet on the model, bit errors (model) | 0 | 0 | 0 | 0 |
 
-The offset sigma at slow and fast is the project row offset_sigma_corners, in signoff/arcwake_comp_pair.toml; the locked row is at tt. The project's own rows, from the same run:
+The trim register's testbench found no failure and no unknown output after reset on the RTL or the synthesised gates (logic). Through the kit's OpenROAD flow it routed with no violation, with setup slack of 24.20 and 24.78 ns and hold slack of 3.19 and 0.58 ns at the slow and fast Liberty corners with a 5% derate (flow). The offset sigma of the whole-circuit configuration, whose offset bench runs the same extracted pair with the other blocks, is 1.15 mV at tt.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| false wake-ups at the reset code, estimate (noise) | at most 1 an hour | 1.5e-4 | 3.1e-4 | 2.2e-6 |
-| estimate at the counted code (noise) | 100 to 300 a second | 180 | 172 | 126 |
-| counted over estimated rises at that code (noise) | 0.2 to 2 | 0.50 | 0.70 | 0.32 |
-| DOUT edges beyond the packet's own (packet) | 0 | 0 | 0 | 0 |
-| comparator delay to 1.5 mV final overdrive (delay) | at most 150 us | 101 us | 133 us | 82 us |
-| latest DOUT rise in the packet (packet) | at most 300 us | 151 us | 170 us | 156 us |
-| latest DOUT fall in the packet (packet) | at most 600 us | 164 us | 255 us | 101 us |
-| bias noise at M1's gate (noise) | at most 20 uV | 13.6 uV | 12.1 uV | 15.9 uV |
-| follower gain X to OUTAMP (loop) | at least 0.6 | 0.707 | 0.708 | 0.702 |
-| detector output pole (loop) | at least 1 kHz | 1.52 kHz | 1.09 kHz | 2.25 kHz |
-| g_m1 R_o (loop) | at least 30 | 78.6 | 83.5 | 71.3 |
-| detector source headroom (loop) | at least 100 mV | 206 mV | 256 mV | 139 mV |
-| comparator tail headroom (trim) | at least 100 mV | 387 mV | 204 mV | 617 mV |
-| reference start-up after a dip to 0.3 V (startup) | at most 5 ms | 1.77 ms | 2.40 ms | 1.24 ms |
-| reference start-up, 20 ms ramp (startup) | at most 5 ms | 0 ms | 0.17 ms | 0 ms |
-| reference start-up, 1 us ramp (startup) | at most 5 ms | 1.78 ms | 2.46 ms | 1.24 ms |
-| reference branch current in every bench from an operating point | 1.2 to 3 nA | 1.98 nA | 1.54 nA | 2.73 nA |
+The reset threshold is 8.9, 8.3 and 10.3 mV below VREF at tt, slow and fast (model bench's ramp). The step is 0.81 to 0.82 of the source-driven law at every corner (law_ratio, step bench), M1's own rectification giving 0.93 of it (doc/model.md). The fast-corner supply current, 23.2 nA as simulated, becomes about 25.7 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (doc/notes/bias-resistor.md). The register's five flip-flops draw 0.08 nA of that at tt and 0.28 nA at fast.
 
-The start-up cases are timed from the moment the supply reaches its final value; on a 20 ms ramp the reference at tt and fast has settled before the ramp ends. The reference current row stands once for each of the eleven benches that start from an operating point, and all of them read the same figure.
-
-The reset threshold is 8.8, 8.2 and 10.3 mV below VREF at tt, slow and fast (comparator copy bisected in the noise bench). The step is 0.81 to 0.82 of the source-driven law at every corner (law_ratio, step bench). The fast-corner supply current, 22.9 nA as simulated, becomes about 25.4 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (1.53 against the simulated 1.38 from tt to fast, doc/notes/bias-resistor.md), and the trim register's leakage of up to 6 nA at that corner is still to be added.
-
-The whole CI run took 17 minutes on 8 cores with the three configurations running at once. The longest benches there were the rf868 bench (10 to 11 minutes a corner, two extracted detectors of 32 resistor segments each, against about 2 minutes on the schematic), the noise bench (7 to 11 minutes, with its counted 100 ms transient) and the packet bench (6 to 8.5 minutes).
-
-The rows on the model, the trim register and its flow are not measured yet and are listed in signoff/pending, with the other open items.
+The whole CI run took 26 minutes on 8 cores with the three configurations running at once, part of it beside two runs of the model records. The longest steps were the whole-circuit configuration's benches (20 minutes, with the rf868 bench on two extracted detectors the longest) and its three planted faults (6 minutes).
 
 ## Layout
 
@@ -89,7 +67,7 @@ X and FB1 to FB3 are labelled in the detector's top cell as well as every port, 
 | `make curves` | runs the step bench over the carrier amplitude at the three corners, outside CI |
 | `make plots` | installs matplotlib in build/venv and draws the datasheet's curves into doc/img from a signoff run (RUNS=folder) |
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. Until then the whole-circuit run ends SIGNOFF OPEN, and everything that is not yet met or not yet built is listed in signoff/pending, which CI prints. `.ci/run` is what CI calls.
+The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. A row that is missed or a part not yet built ends a run SIGNOFF OPEN and must stand in signoff/pending, which CI prints. Two items of the plan that no row judges stand there now: the bias block's own 2 ms start-up target and the plan's 2 to 3 s window for R_fb C_ext. `.ci/run` is what CI calls.
 
 ## Ports
 

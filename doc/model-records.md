@@ -114,14 +114,14 @@ The same records at slow and fast, run with benches/model_records.py on model an
 |---|---|---|---|
 | reset trip level, model (mV) | -8.35 | -8.94 | -10.31 |
 | OUTAMP's rest offset, model (mV) | 0.82 | 1.07 | 1.64 |
-| input level for a bit error rate of 1e-3 | 4.40 mV (-37.1 dBm) | 4.98 mV (-36.1 dBm) | FAST_BER |
+| input level for a bit error rate of 1e-3 | 4.40 mV (-37.1 dBm) | 4.98 mV (-36.1 dBm) | 6.18 mV (-34.2 dBm) |
 | false wake-ups at the reset code | 0 in 10 s (bound 1080 an hour) | 0 in 10 s (bound 1080 an hour) | 0 in 10 s (bound 1080 an hour) |
 | the noise bench's estimate there (1/h) | 3.1e-4 | 1.5e-4 | 2.2e-6 |
 | longest packet at 7 mV, without noise | at least 2000 bits | at least 2000 bits | 128 bits (192 fail) |
 | longest packet at 7 mV, with noise, 10 lanes | at least 400 bits | at least 400 bits | 48 bits (2 of 10 fail at 64) |
 | shortest spacing after the longest packet (at most 400 bits), without and with noise | 0 and 0 ms | 0 and 0 ms | 1 and 20 ms, after 128 bits |
 | longest run of equal bits, without and with noise | 48 and 48 bits | 32 and 32 bits | 24 and 16 bits |
-| largest interferer over signal at -27 dBm and at 7 mV | 10 and 16 dB | 11 and 17 dB | FAST_SIR |
+| largest interferer over signal at -27 dBm and at 7 mV | 10 and 16 dB | 11 and 17 dB | 11 and 17 dB (22 errors in 3200 at 18 dB) |
 | carrier whose rectified current the gate can cancel | 48.7 mV (-16.2 dBm) | 53.6 mV (-15.4 dBm) | 61.3 mV (-14.3 dBm) |
 | largest input | 35.1 mV (-19.1 dBm) | 105 mV (-9.6 dBm) | 661 mV (+6.4 dBm) |
 
@@ -136,10 +136,10 @@ At fast the trip level lies 11.95 mV from OUTAMP's rest level while the step is 
 | noise run | build/records/noise.slow, reset threshold 8.21 mV | build/records/noise.tt, reset threshold 8.82 mV, OUTAMP 1.49 mV rms over 0.1 Hz to 1 MHz | build/records/noise.fast, reset threshold 10.27 mV |
 | records | build/records/model_records.slow | build/records/model_records.tt | build/records/model_records.fast |
 | seed | 1 | 1 | 1 |
-| model time (lane-seconds) | 683 | 653 | FAST_LANES |
-| noise sequences against the spectrum | 0.978 to 1.010 | 0.981 to 1.008 | FAST_NOISE |
-| time for the records | 18.6 minutes, 35 CPU-minutes | TT_TIME | FAST_TIME |
-| time for the model and noise benches | 5.0 minutes side by side, 7.4 CPU-minutes | 5.3 minutes side by side, 7.7 CPU-minutes | 3.4 minutes side by side, 5.8 CPU-minutes |
+| model time (lane-seconds) | 683 | 653 | 615 |
+| noise sequences against the spectrum | 0.978 to 1.010 | 0.981 to 1.008 | 0.987 to 1.005 |
+| time for the records | 18.6 minutes, 35.0 CPU-minutes | 17.9 minutes, 33.1 CPU-minutes; 22.8 minutes, 42.2 CPU-minutes when repeated on a busier machine | 22.2 minutes, 43.8 CPU-minutes on the busier machine |
+| time for the model and noise benches | 5.0 minutes side by side, 7.4 CPU-minutes | 5.3 minutes side by side, 7.9 CPU-minutes | 3.4 minutes side by side, 5.8 CPU-minutes |
 
 Each records folder holds records.log (every run and every table), results.txt (the figures), and runs/NAME/lanes.txt and output.log for each Icarus run. A lane steps until the last lane of its run ends, and the model time counts that. The noise files are removed after the run, since the seed remakes them, unless `--keep-noise` is given. A second `make model-records` at tt, with the model and noise folders in place, gave the same figures.
 
@@ -160,4 +160,4 @@ Each records folder holds records.log (every run and every table), results.txt (
 - The false wake-up record counted nothing at the reset code at any corner and resolves nothing there.
 - At tt and slow, length and spacing found no limit at 7 mV within the lengths and gaps tried, so Table II's 400 bits and 100 ms have no model figure to set against them.
 - At fast the 7 mV packet is limited to 128 bits without noise and to 48 bits with noise, well short of Table II's 400 bits.
-- `make model-records` from empty folders took 23 minutes on two cores and 41 CPU-minutes, more than 30 CPU-minutes.
+- `make model-records` from empty folders took 23 minutes on two cores and 41 CPU-minutes, more than 30 CPU-minutes. Repeated on a busier machine, the records alone took 23 minutes and 42 CPU-minutes.

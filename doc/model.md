@@ -35,7 +35,7 @@ The bench then runs the step bench's own deck (benches/step.sp) for the transist
 
 ## Results
 
-From `signoff sim signoff/arcwake.toml model --corner tt|slow|fast` on the tree that became the CI run named in the datasheet, which repeated them. The parameters are figures of the extracted detector and pair with the schematic bias, stage and ladder.
+From the model bench in the CI run of commit a498507 (.ci/run on a clean clone), the same figures as single `signoff sim` runs of the bench. The parameters are figures of the extracted detector and pair with the schematic bias, stage and ladder.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -33,7 +33,7 @@ flow/run.sh takes the register through the kit's stock OpenROAD flow for sky130h
 | seed | OR_SEED 7 |
 | port buffers | none (DONT_BUFFER_PORTS), because every buffer adds leakage to a block that is idle |
 
-The slow view is the lowest supply the kit's Liberty offers and does not bound 1.1 V, which the input window above covers instead. The fast view lies above the 1.3 V maximum, so it bounds hold from the safe side. The flow builds a clock tree of three clkbuf_8 and one clkbuf_1 for the five flip-flops. The slack figures are in the datasheet's table and come from the CI run named there.
+The slow view is the lowest supply the kit's Liberty offers and does not bound 1.1 V, which the input window above covers instead. The fast view lies above the 1.3 V maximum, so it bounds hold from the safe side. The flow builds a clock tree of three clkbuf_8 and one clkbuf_1 for the five flip-flops. In the CI run of commit a498507 the setup slack is 24.20 ns at the slow corner and 24.78 ns at the fast one, the hold slack 3.19 and 0.58 ns, and the router left no DRC or antenna violation.
 
 ## Leakage
 
@@ -52,4 +52,4 @@ benches/logic_tb.sv runs the register around the real-number model at its defaul
 - RST_N falling clears the register within 5 ns and an edge of TRIM_LD during reset is ignored;
 - the model's trip level rises with every code by at most 1 mV, and spans at least 6 mV each side of 10000b.
 
-It prints failures (row logic_bench) and reset_unknowns, the output samples that were unknown after reset (row logic_reset). The planted fault tests/faults/trim_load_falling_edge.patch loads on the falling edge instead, and fails logic_bench (161 failures on the RTL).
+It prints failures (row logic_bench) and reset_unknowns, the output samples that were unknown after reset (row logic_reset). The planted fault tests/faults/trim_load_falling_edge.patch loads on the falling edge instead, and fails logic_bench (161 failures on the RTL view in a run of the bench on a patched copy).
