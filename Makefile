@@ -136,7 +136,7 @@ build/venv/installed:
 	touch $@
 
 # MAIN JOB
-packet: netlists layouts logic-netlist
+packet: netlists layouts
 	signoff sim $(CONFIG) packet --corner tt
 	@grep -E '^bits (sent|received)' $(PACKET_LOG) || { echo "packet bench printed no bits"; exit 1; }
 

@@ -23,9 +23,11 @@ rgen gen rfin 50
 * VREF and gives the forward gain a = OUTAMP/VREF, a second drives OUTAMP and gives the
 * return b = VREF/OUTAMP. The loop gain at the gate is T = -a b, whose return difference
 * 1 + T has the closed loop's poles as its zeros, and the bias point is the real one.
-* A third run drives the pin, so that OUTAMP = gain_fol X + c VREF can be solved with the first.
+* A third run drives the pin, so that OUTAMP = gain_fol X + c VREF can be solved with the first,
+* and a fourth drives X for its resistance. The model bench fits its parameters from this deck.
 iref 0 vref dc 0 ac 1
 iout 0 outamp dc 0 ac 0
+ix 0 xdet.x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -65,6 +67,12 @@ meas ac phase_fc find loop_phase when loop_mag=1 fall=1
 let phase_margin_deg = 180 + phase_fc
 print phase_margin_deg
 
+* R_fb C_ext, from the return alone
+let return_mag = mag(v(vref) / v(outamp))
+meas ac return_dc find return_mag at=1m
+let return_level = return_dc / sqrt(2)
+meas ac ffb_hz when return_mag=return_level fall=1
+
 * pin driven, for the follower gain at a held VREF
 alter @iout[acmag] = 0
 alter @vgen[acmag] = 1
@@ -72,5 +80,20 @@ ac dec 100 1m 1meg
 let follower = (ac1.out_a * v(vref) - v(outamp) * ac1.vref_a) / (ac1.x_a * v(vref) - v(xdet.x) * ac1.vref_a)
 let follower_mag = mag(follower)
 meas ac gain_fol find follower_mag at=10
+
+* slope factor, common-gate over common-source gain
+let pin_to_x = mag((v(xdet.x) - ac1.x_a / ac1.vref_a * v(vref)) / v(rfin))
+meas ac gcg find pin_to_x at=10
+let n_slope = gcg / ac1.gm1ro
+print n_slope
+
+* X driven, for R_o
+alter @vgen[acmag] = 0
+alter @ix[acmag] = 1
+ac dec 100 1m 1meg
+let x_impedance = mag(v(xdet.x) - ac1.x_a / ac1.vref_a * v(vref))
+meas ac ro_ohm find x_impedance at=10
+let ro_mohm = ro_ohm / 1e6
+print ro_mohm
 .endc
 .end

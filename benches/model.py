@@ -90,9 +90,9 @@ def body(name):
         return handle.read()
 
 
-def step_deck_body():
-    """The step bench itself, without its title line, so that both judge the same step."""
-    with open(os.path.join(ROOT, "benches", "step.sp")) as handle:
+def bench_deck_body(name):
+    """A bench's own deck without its title line, so that both read the same circuit."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
         lines = handle.read().splitlines()[1:]
     lines = [line for line in lines if line.strip().lower() != ".end"]
     return includes_made_absolute("\n".join(lines))
@@ -100,8 +100,7 @@ def step_deck_body():
 
 def fit(run_dir, header, netlist, temperature):
     """Every model parameter from its own block run, none from the step."""
-    values = {}
-    loop = run_deck("loop", body("loop"), values, run_dir, header, netlist)
+    loop = run_deck("loop", bench_deck_body("loop"), {}, run_dir, header, netlist)
     vref_op, x_op, out_op, i_ref_na, gm1ro, fp_hz, ffb_hz, gain_fol, n_slope, ro_mohm = require(
         loop, ["vref_v", "x_v", "outamp_v", "i_ref_na", "gm1ro", "fp_hz", "ffb_hz", "gain_fol",
                "n_slope", "ro_mohm"], "the loop run")
@@ -187,7 +186,7 @@ def main():
     try:
         parameters, checks = fit(run_dir, header, netlist, temperature)
 
-        step = run_deck("step", step_deck_body(), {}, run_dir, header, netlist)
+        step = run_deck("step", bench_deck_body("step"), {}, run_dir, header, netlist)
         (vstep_mv,) = require(step, ["vstep_mv"], "the step run")
 
         model = run_model(run_dir, parameters, 2e-6)
