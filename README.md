@@ -15,7 +15,7 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the CI run of commit a498507: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. All three configurations, signoff/arcwake.toml, signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml, ended SIGNOFF PASS, with the three planted faults of the whole circuit caught. doc/datasheet.md holds every row of that run at every corner with its source.
+All figures below come from the CI run of commit b0a2d57: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. All three configurations, signoff/arcwake.toml, signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml, ended SIGNOFF PASS, with the three planted faults of the whole circuit caught. doc/datasheet.md holds every row of that run at every corner with its source.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ The trim register's testbench found no failure and no unknown output after reset
 
 The reset threshold is 8.9, 8.3 and 10.3 mV below VREF at tt, slow and fast (model bench's ramp). The step is 0.81 to 0.82 of the source-driven law at every corner (law_ratio, step bench), M1's own rectification giving 0.93 of it (doc/model.md). The fast-corner supply current, 23.2 nA as simulated, becomes about 25.7 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (doc/notes/bias-resistor.md). The register's five flip-flops draw 0.08 nA of that at tt and 0.28 nA at fast.
 
-The whole CI run took 26 minutes on 8 cores with the three configurations running at once, part of it beside two runs of the model records. The longest steps were the whole-circuit configuration's benches (20 minutes, with the rf868 bench on two extracted detectors the longest) and its three planted faults (6 minutes).
+The whole CI run took 23 minutes on 8 cores with the three configurations running at once. The longest steps were the whole-circuit configuration's benches (16.5 minutes) and its three planted faults (6 minutes).
 
 ## Layout
 

@@ -35,7 +35,7 @@ The loop and step runs are the loop and step benches' own decks (benches/loop.sp
 
 ## Results
 
-From the model bench in the CI run of commit a498507 (.ci/run on a clean clone), the same figures as single `signoff sim` runs of the bench. The parameters are figures of the extracted detector and pair with the schematic bias, stage and ladder.
+From the model bench in the CI run of commit b0a2d57 (.ci/run on a clean clone), the same figures as single `signoff sim` runs of the bench. The parameters are figures of the extracted detector and pair with the schematic bias, stage and ladder.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

@@ -33,7 +33,7 @@ flow/run.sh takes the register through the kit's stock OpenROAD flow for sky130h
 | seed | OR_SEED 7 |
 | port buffers | none (DONT_BUFFER_PORTS), because every buffer adds leakage to a block that is idle |
 
-The slow view is the lowest supply the kit's Liberty offers and does not bound 1.1 V, which the input window above covers instead. The fast view lies above the 1.3 V maximum, so it bounds hold from the safe side. The flow builds a clock tree of three clkbuf_8 and one clkbuf_1 for the five flip-flops. In the CI run of commit a498507 the setup slack is 24.20 ns at the slow corner and 24.78 ns at the fast one, the hold slack 3.19 and 0.58 ns, and the router left no DRC or antenna violation.
+The slow view is the lowest supply the kit's Liberty offers and does not bound 1.1 V, which the input window above covers instead. The fast view lies above the 1.3 V maximum, so it bounds hold from the safe side. The flow builds a clock tree of three clkbuf_8 and one clkbuf_1 for the five flip-flops. In the CI run of commit b0a2d57 the setup slack is 24.20 ns at the slow corner and 24.78 ns at the fast one, the hold slack 3.19 and 0.58 ns, and the router left no DRC or antenna violation.
 
 ## Leakage
 
