@@ -6,43 +6,42 @@ S {}
 E {}
 C {iopin.sym} -800 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -800 -960 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -800 -920 0 0 {name=p3 lab=TAIL}
+C {iopin.sym} -800 -920 0 0 {name=p3 lab=TOP}
 C {iopin.sym} -800 -880 0 0 {name=p4 lab=DP}
 C {iopin.sym} -800 -840 0 0 {name=p5 lab=DN}
-C {iopin.sym} -800 -800 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -800 -760 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -800 -720 0 0 {name=p8 lab=OUT}
 T {TAIL SOURCE} -600 -900 0 0 0.5 0.5 {}
-T {MT1-MT6: 3 nA, six unit sources on VBP (W 1, L 16)} -600 -850 0 0 0.2 0.2 {}
+T {MT1-MT6: 3 nA, six unit sources on VBPS (W 1, L 16), into the top of the ladder, whose foot is the pair's TAIL} -600 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -750 0 0 {name=MT1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -780 0 1 {name=l1 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -620 -750 0 0 {name=l2 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -580 -720 0 1 {name=l3 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -620 -750 0 0 {name=l2 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} -580 -720 0 1 {name=l3 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -580 -750 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -750 0 0 {name=MT2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -780 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -420 -750 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -380 -720 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -420 -750 0 0 {name=l6 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} -380 -720 0 1 {name=l7 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -380 -750 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -750 0 0 {name=MT3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -780 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -220 -750 0 0 {name=l10 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -180 -720 0 1 {name=l11 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -220 -750 0 0 {name=l10 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} -180 -720 0 1 {name=l11 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -180 -750 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -750 0 0 {name=MT4 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -780 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -750 0 0 {name=l14 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 -720 0 1 {name=l15 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -20 -750 0 0 {name=l14 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 20 -720 0 1 {name=l15 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 20 -750 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -750 0 0 {name=MT5 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -780 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 -750 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 220 -720 0 1 {name=l19 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 180 -750 0 0 {name=l18 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 220 -720 0 1 {name=l19 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 220 -750 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -750 0 0 {name=MT6 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -780 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 -750 0 0 {name=l22 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 420 -720 0 1 {name=l23 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 380 -750 0 0 {name=l22 sig_type=std_logic lab=VBPS}
+C {lab_pin.sym} 420 -720 0 1 {name=l23 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 420 -750 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {CASCODES} -600 -600 0 0 0.5 0.5 {}
 T {MCP, MCN: gate on VSS, bulk on their own source. They hide the pair drains (W 200) from LN, and their V_SG (W/L 50) leaves the pair about VREF of V_SD} -600 -550 0 0 0.2 0.2 {}
@@ -101,7 +100,7 @@ C {lab_pin.sym} 220 120 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 150 0 0 {name=l58 sig_type=std_logic lab=VBPS}
 C {lab_pin.sym} 220 180 0 1 {name=l59 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 150 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {MGD, MGK: a local copy of VBP for MGS1-MGS3 (one unit diode on one unit sink, 0.5 nA). At X = VDD the MGS devices sit in triode, and their gate charge on leaving it moved VBP, and with it I_det and OUTAMP, by a few mV on every DOUT edge} 400 50 0 0 0.15 0.15 {}
+T {MGD, MGK: VBPS, the stage's own gate line from VBN (one unit diode on one unit sink, 0.5 nA) for MT1-MT6, MGS1-MGS3 and MOP. VBP then carries only the core and I_det, so that no DOUT edge and no tail node loads it} 400 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 150 0 0 {name=MGD L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 120 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 150 0 0 {name=l122 sig_type=std_logic lab=VBPS}
@@ -119,7 +118,7 @@ T {STARVED OUTPUT} -600 300 0 0 0.5 0.5 {}
 T {MOP, MON: 0.5 nA each way, one unit source and one unit sink. MOB, MNB (minimum size) bypass them once Z has switched, so Y snaps through the threshold of MBP/MBN} -600 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 450 0 0 {name=MOP L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 420 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -620 450 0 0 {name=l62 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} -620 450 0 0 {name=l62 sig_type=std_logic lab=VBPS}
 C {lab_pin.sym} -580 480 0 1 {name=l63 sig_type=std_logic lab=A}
 C {lab_pin.sym} -580 450 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {unit source} -540 430 0 0 0.15 0.15 {}
@@ -175,9 +174,9 @@ C {lab_pin.sym} 480 700 0 0 {name=l98 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 520 730 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 700 0 1 {name=l100 sig_type=std_logic lab=VSS}
 T {WIRE LOADS} 1000 -900 0 0 0.5 0.5 {}
-T {estimated wire load: 0.1 fF per um of half-perimeter of the net devices side by side, 1 fF per via stack, 2 fF below three devices. TAIL, DP and DN count the pair as well} 1000 -850 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -700 0 0 {name=Cw_tail m=1 value=56f}
-C {lab_pin.sym} 1000 -730 0 1 {name=l101 sig_type=std_logic lab=TAIL}
+T {estimated wire load: 0.1 fF per um of half-perimeter of the net devices side by side, 1 fF per via stack, 2 fF below three devices. DP and DN count the pair as well} 1000 -850 0 0 0.2 0.2 {}
+C {capa.sym} 1000 -700 0 0 {name=Cw_top m=1 value=8f}
+C {lab_pin.sym} 1000 -730 0 1 {name=l101 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1000 -670 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {capa.sym} 1150 -700 0 0 {name=Cw_dp m=1 value=29f}
 C {lab_pin.sym} 1150 -730 0 1 {name=l103 sig_type=std_logic lab=DP}

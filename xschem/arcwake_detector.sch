@@ -11,48 +11,56 @@ C {iopin.sym} -400 -280 0 0 {name=p4 lab=VREF}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=OUTAMP}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VBN}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=VBPC}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=VBNC}
 T {I_DET SOURCES} -100 -470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -60 -370 0 0 {name=MDET1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -370 0 0 {name=MDET1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -40 -400 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 -370 0 0 {name=l2 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} -40 -340 2 0 {name=l3 sig_type=std_logic lab=X}
+C {lab_pin.sym} -40 -340 2 0 {name=l3 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} -40 -370 2 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 80 -370 0 0 {name=MDET2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -370 0 0 {name=MDET2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -400 2 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 -370 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 100 -340 2 0 {name=l7 sig_type=std_logic lab=X}
+C {lab_pin.sym} 100 -340 2 0 {name=l7 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 100 -370 2 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -370 0 0 {name=MDET3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -370 0 0 {name=MDET3 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 -400 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -370 0 0 {name=l10 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 240 -340 2 0 {name=l11 sig_type=std_logic lab=X}
+C {lab_pin.sym} 240 -340 2 0 {name=l11 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 240 -370 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 -370 0 0 {name=MDET4 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -370 0 0 {name=MDET4 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 -400 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 -370 0 0 {name=l14 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 380 -340 2 0 {name=l15 sig_type=std_logic lab=X}
+C {lab_pin.sym} 380 -340 2 0 {name=l15 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 380 -370 2 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -370 0 0 {name=MDET5 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -370 0 0 {name=MDET5 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -400 2 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 -370 0 0 {name=l18 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 520 -340 2 0 {name=l19 sig_type=std_logic lab=X}
+C {lab_pin.sym} 520 -340 2 0 {name=l19 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 520 -370 2 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -370 0 0 {name=MDET6 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -370 0 0 {name=MDET6 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -400 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l22 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 660 -340 2 0 {name=l23 sig_type=std_logic lab=X}
+C {lab_pin.sym} 660 -340 2 0 {name=l23 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 660 -370 2 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -370 0 0 {name=MDET7 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -370 0 0 {name=MDET7 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -400 2 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -370 0 0 {name=l26 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 800 -340 2 0 {name=l27 sig_type=std_logic lab=X}
+C {lab_pin.sym} 800 -340 2 0 {name=l27 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 800 -370 2 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -370 0 0 {name=MDET8 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -370 0 0 {name=MDET8 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -400 2 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -370 0 0 {name=l30 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 940 -340 2 0 {name=l31 sig_type=std_logic lab=X}
+C {lab_pin.sym} 940 -340 2 0 {name=l31 sig_type=std_logic lab=CAS}
 C {lab_pin.sym} 940 -370 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {unit sources of the bias interface, 8 x 0.5 nA = I_det} -100 -300 0 0 0.25 0.25 {}
+T {unit sources of the bias interface, 8 lvt units x 0.5 nA = I_det} -100 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -270 0 0 {name=MCAS L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1100 -300 2 0 {name=l101 sig_type=std_logic lab=CAS}
+C {lab_pin.sym} 1060 -270 0 0 {name=l102 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1100 -240 2 0 {name=l103 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1100 -270 2 0 {name=l104 sig_type=std_logic lab=VDD}
+T {MCAS: one cascode for all eight units, so a supply step no longer moves I_det through their output resistance; W 0.42 keeps its drain small on X} 1140 -300 0 0 0.25 0.25 {}
 T {RECTIFIER} -100 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=M1 L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -110 2 0 {name=l33 sig_type=std_logic lab=X}
@@ -66,11 +74,17 @@ C {lab_pin.sym} 560 -50 2 0 {name=l38 sig_type=std_logic lab=VSS}
 T {C_o, output pole 1.11 kHz at slow (1.04 kHz with the resistor TC)} 600 -110 0 0 0.25 0.25 {}
 T {FOLLOWER} 1000 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -80 0 0 {name=M2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 -110 2 0 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 -110 2 0 {name=l39 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 1020 -80 0 0 {name=l40 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1060 -50 2 0 {name=l41 sig_type=std_logic lab=OUTAMP}
 C {lab_pin.sym} 1060 -80 2 0 {name=l42 sig_type=std_logic lab=VSS}
 T {M2, small gate load on X, its noise is divided by g_m1 R_o} 1100 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -200 0 0 {name=MFC L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 -230 2 0 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -200 0 0 {name=l106 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1060 -170 2 0 {name=l107 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1060 -200 2 0 {name=l108 sig_type=std_logic lab=VSS}
+T {MFC: holds the drain of M2 at VBNC less one V_GS, so a supply step reaches X neither through its C_gd nor its output resistance} 1100 -200 0 0 0.25 0.25 {}
 T {I_FOL SINKS} 1000 50 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 150 0 0 {name=MFOL1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 120 2 0 {name=l43 sig_type=std_logic lab=OUTAMP}
