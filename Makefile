@@ -82,6 +82,18 @@ crossings: netlists layouts
 false-wakeups: netlists layouts
 	$(call run_records,records/false_wakeups.toml,noise,tt_code31 tt_code30 tt_code29 tt_code28)
 
+# NODESETS
+# The operating_point bench at the three corners of distinct supply, then benches/nodesets.py
+# fits the settled node voltages into benches/nodesets*.spice, which the benches include so that
+# ngspice finds the operating point by plain Newton steps. Remade whenever a cell changes.
+NODESET_RUNS := $(foreach corner,tt slow fast,build/records/operating_point.$(corner)/spec/operating_point/$(corner)/operating_point.raw)
+
+.PHONY: nodesets
+nodesets: netlists layouts
+	rm -rf build/records/operating_point.*
+	$(call run_records,records/operating_point.toml,operating_point,tt slow fast)
+	python3 benches/nodesets.py $(NODESET_RUNS) --folder benches
+
 # MODEL RECORDS
 # The long records on the real-number model at tt, run in Icarus by benches/model_records.py
 # (doc/model-records.md). The model and noise benches run first, side by side, where their

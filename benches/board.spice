@@ -54,27 +54,27 @@ rdrv drv PIN 1k
 .ends board_sel_bit
 
 * REFERENCE CURRENT OBSERVER
-* A copy of one reference branch (four unit sources on VBP) fed from its own supply, so that
+* A copy of one reference branch (four lvt unit sources on VBP) fed from its own supply, so that
 * the IP's supply current is unchanged. i(v.NAME.vsense) is the branch current, 2 nA at tt.
 .subckt board_observer VBP SUPPLY
-xunit1 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xunit2 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xunit3 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xunit4 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit1 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit2 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit3 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunit4 drain VBP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense drain mid 0
 bmid mid 0 v = v(SUPPLY) / 2
 .ends board_observer
 
 * COMPARATOR COPY FOR THE THRESHOLD
-* A copy of the comparator on the IP's VREF and well taps, with a bias block of its own. Its INN
-* sits at VREF plus the value of voffset, which the bench moves by bisection until the second
-* stage sits at mid-supply; INN - VREF is then the threshold of the code on WP and WN, and ACIN
-* drives INN for the small-signal response about that point. Near its trip point the copy's
-* second stage swings with all its gain, and on the IP's own gate lines it would put that noise
-* into the detector, so it must not share them.
-.subckt board_threshold VDD VREF WP WN ACIN
-xbias VDD 0 VBP VBN arcwake_bias
-xcomp VDD 0 VREF INN WP WN VBP VBN OUT arcwake_comparator
+* A copy of the comparator, with its own ladder on the IP's SEL lines, on the IP's VREF and a
+* buffered copy of the IP's VBN. Its INN sits at VREF plus the value of voffset, which the bench
+* moves by bisection until the second stage sits at mid-supply; INN - VREF is then the threshold
+* of the code, and ACIN drives INN for the small-signal response about that point. Near its trip
+* point the copy's second stage swings with all its gain, and on the IP's own gate line it would
+* put that noise into the detector, so it sees VBN only through the buffer.
+.subckt board_threshold VDD VREF VBN SEL4 SEL3 SEL2 SEL1 SEL0 ACIN
+bvbn vbn_copy 0 v = v(VBN)
+xcomp VDD 0 VREF INN SEL4 SEL3 SEL2 SEL1 SEL0 vbn_copy OUT arcwake_comparator
 xload OUT VDD 0 board_dout
 voffset offset 0 0
 binn INN 0 v = v(VREF) + v(offset) + v(ACIN)

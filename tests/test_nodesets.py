@@ -1,0 +1,133 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import nodesets  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "nodesets.py")
+
+
+def rawfile(folder, name, values, points=2):
+    """An ascii rawfile in ngspice's layout whose last point holds `values` (name: voltage)."""
+    names = ["time"] + list(values)
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines.append("\t0\ttime\ttime")
+    for index, node in enumerate(values, start=1):
+        kind = "current" if node.endswith("#branch") else "voltage"
+        label = node if kind == "current" else f"v({node})"
+        lines.append(f"\t{index}\t{label}\t{kind}")
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{point * 1e-3:e}")
+        for node in values:
+            value = values[node] if point == points - 1 else 0.0
+            lines.append(f"\t{value:e}")
+    path = Path(folder, name)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(vdd, scale):
+    return {"vdd": vdd, "vref": 0.2 * scale, "xafe.vbp": 0.9 * scale, "xafe.xcomp.dp": 0.6 * scale,
+            "xafe.xcomp.xstage.z": vdd, "xafe.xdet.x": 0.5, "xsel.node": 1.0, "v1#branch": 1e-9}
+
+
+class ReadRaw(unittest.TestCase):
+    def test_last_point_by_name(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = nodesets.read_raw(rawfile(folder, "a.raw", run(1.2, 1.0), points=3))
+        self.assertAlmostEqual(values["xafe.vbp"], 0.9)
+        self.assertAlmostEqual(values["vdd"], 1.2)
+        self.assertNotIn("v1#branch", values)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(nodesets.RawError):
+            nodesets.read_raw("/nonexistent/operating_point.raw")
+
+    def test_short_body_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = rawfile(folder, "a.raw", run(1.2, 1.0))
+            path.write_text("\n".join(path.read_text().splitlines()[:-2]) + "\n")
+            with self.assertRaises(nodesets.RawError):
+                nodesets.read_raw(path)
+
+    def test_not_a_number_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = rawfile(folder, "a.raw", run(1.2, 1.0))
+            path.write_text(path.read_text().replace("9.000000e-01", "nan"))
+            with self.assertRaises(nodesets.RawError):
+                nodesets.read_raw(path)
+
+    def test_no_supply_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = run(1.2, 1.0)
+            del values["vdd"]
+            with self.assertRaises(nodesets.RawError):
+                nodesets.read_raw(rawfile(folder, "a.raw", values))
+
+
+class Fit(unittest.TestCase):
+    def test_quadratic_is_exact(self):
+        def curve(x):
+            return 0.3 - 0.5 * (x - 1.2) + 2.0 * (x - 1.2) ** 2
+        middle, value, slope, curvature = nodesets.fit([(x, curve(x)) for x in (1.3, 1.1, 1.2)])
+        self.assertEqual(middle, 1.2)
+        self.assertAlmostEqual(value, 0.3)
+        self.assertAlmostEqual(slope, -0.5)
+        self.assertAlmostEqual(curvature, 2.0)
+
+    def test_equal_supplies_fail(self):
+        with self.assertRaises(nodesets.RawError):
+            nodesets.fit([(1.2, 0.0), (1.2, 0.1), (1.3, 0.2)])
+
+    def test_constant_is_a_number(self):
+        self.assertEqual(nodesets.expression(1.2, 0.25, 0.0, 0.0), "0.2500")
+        self.assertIn("(vdd-1.2)", nodesets.expression(1.2, 0.25, 0.1, 0.0))
+
+
+class Groups(unittest.TestCase):
+    def test_copy_leaves_out_the_latch_and_blocks_drop_the_prefix(self):
+        whole, copy, blocks = nodesets.groups(run(1.2, 1.0))
+        self.assertIn(("xafe.xcomp.dp", "xafe.xcomp.dp"), whole)
+        self.assertIn(("vref", "vref"), whole)
+        self.assertNotIn("xsel.node", [target for _, target in whole])
+        self.assertEqual(copy, [("xafe.xcomp.dp", "xthreshold.xcomp.dp")])
+        self.assertIn(("xafe.xdet.x", "xdet.x"), blocks)
+        self.assertIn(("xafe.xcomp.xstage.z", "xcomp.xstage.z"), blocks)
+
+
+class Script(unittest.TestCase):
+    def test_three_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = [str(rawfile(folder, f"{vdd}.raw", run(vdd, vdd / 1.2))) for vdd in (1.1, 1.2, 1.3)]
+            result = subprocess.run([sys.executable, SCRIPT, *paths, "--folder", folder],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            whole = Path(folder, "nodesets.spice").read_text()
+            copy = Path(folder, "nodesets_copy.spice").read_text()
+            blocks = Path(folder, "nodesets_blocks.spice").read_text()
+        self.assertTrue(whole.startswith("* Generated by benches/nodesets.py"))
+        self.assertIn("v(xafe.vbp)={0.9000+0.7500*(vdd-1.2)", whole)
+        self.assertIn("v(xafe.xdet.x)=0.5000", whole)
+        self.assertIn("v(xthreshold.xcomp.dp)=", copy)
+        self.assertNotIn("xstage.z", copy)
+        self.assertIn("v(xdet.x)=0.5000", blocks)
+
+    def test_node_missing_from_one_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = [run(vdd, 1.0) for vdd in (1.1, 1.2, 1.3)]
+            del runs[1]["xafe.xdet.x"]
+            paths = [str(rawfile(folder, f"{index}.raw", values)) for index, values in enumerate(runs)]
+            result = subprocess.run([sys.executable, SCRIPT, *paths, "--folder", folder],
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("xafe.xdet.x", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
