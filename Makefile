@@ -92,7 +92,8 @@ NODESET_RUNS := $(foreach corner,tt slow fast,build/records/operating_point.$(co
 nodesets: netlists layouts
 	rm -rf build/records/operating_point.*
 	$(call run_records,records/operating_point.toml,operating_point,tt slow fast)
-	python3 benches/nodesets.py $(NODESET_RUNS) --folder benches
+	python3 benches/nodesets.py $(NODESET_RUNS) --folder benches \
+	  --netlists benches/operating_point.sp spice/arcwake_afe.spice spice/arcwake_comparator.spice $(NETLISTS)
 
 # MODEL RECORDS
 # The long records on the real-number model at tt, run in Icarus by benches/model_records.py

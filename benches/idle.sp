@@ -2,6 +2,7 @@ idle: supply current with no input, whole circuit
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
+.include benches/nodesets.spice
 .include build/logic/arcwake_trim.spice
 
 * SUPPLIES
@@ -28,15 +29,9 @@ xtrim0 trim0 0 board_sel level=0
 vrst_n rst_drv 0 pwl(0 0 0.2m 0 {0.2m+10n} {vdd})
 rrst_n rst_drv rst_n 1k
 
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
+* REFERENCE OBSERVER
 xobserve xafe.vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
-
-* START-UP LATCH RELEASED
-* The latch has an unstable balance point that an operating point can land on.
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
 
 * BOARD
 xcext vref 0 board_cext

@@ -1,19 +1,17 @@
 loop: detector loop gain at M1's gate, phase margin, follower gain and g_m1 R_o
 .include benches/board.spice
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn arcwake_bias
+xbias vdd 0 vbp vbn vbpc vbnc arcwake_bias
 xobserve vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
 
-* The bias cell's start-up latch has an unstable balance point, with about twice the current,
-* which the operating point can land on. The gate lines are started near the wanted state.
-.nodeset v(vbp)={vdd-0.8} v(vbn)=0.4
-
 * DETECTOR WITH ITS BOARD
 vdet vdd det_supply 0
-xdet det_supply 0 rfin vref outamp vbp vbn arcwake_detector
+xdet det_supply 0 rfin vref outamp vbp vbn vbpc vbnc arcwake_detector
 xcext vref 0 board_cext
 vgen gen 0 dc 0 ac 0
 rgen gen rfin 50

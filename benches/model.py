@@ -87,7 +87,7 @@ def run_deck(name, body, values, run_dir, header, netlist):
 
 def body(name):
     with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
-        return handle.read()
+        return includes_made_absolute(handle.read())
 
 
 def bench_deck_body(name):

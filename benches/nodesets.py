@@ -74,33 +74,84 @@ def expression(middle, value, slope, curvature):
     return f"{{{value:.4f}{slope:+.4f}*(vdd-{middle:g}){curvature:+.4f}*(vdd-{middle:g})**2}}"
 
 
-def groups(names):
-    """Node names under the deck's own prefixes: the whole circuit as xafe, a comparator copy as
-    xthreshold.xcomp, and the blocks as top-level instances."""
-    whole, copy, blocks = [], [], []
+def instances(paths):
+    """Subcircuit of every instance, by cell: {cell: {instance: subcircuit}}, all lower case.
+    Instances outside a .subckt belong to the top level, under the name ''."""
+    cells = {}
+    for path in paths:
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        cell = ""
+        for line in lines:
+            fields = line.lower().split()
+            if not fields:
+                continue
+            if fields[0] == ".subckt" and len(fields) > 1:
+                cell = fields[1]
+                cells.setdefault(cell, {})
+            elif fields[0] == ".ends":
+                cell = ""
+            elif fields[0].startswith("x"):
+                names = [field for field in fields[1:] if "=" not in field]
+                if names:
+                    cells.setdefault(cell, {})[fields[0]] = names[-1]
+    return cells
+
+
+def known(name, cells):
+    """Whether every instance on the node's path is a subcircuit of the project. Nodes inside the
+    kit's devices, or under a cell not read, are left out, because ngspice stops on a .nodeset
+    with a parameter expression on a node that a deck lacks, and an extracted cell has none of
+    them."""
+    cell = ""
+    for instance in name.split(".")[:-1]:
+        subcircuit = cells.get(cell, {}).get(instance)
+        if subcircuit is None or subcircuit not in cells:
+            return False
+        cell = subcircuit
+    return True
+
+
+FILES = ("nodesets.spice", "nodesets_copy.spice", "nodesets_bias.spice", "nodesets_detector.spice",
+         "nodesets_comparator.spice")
+TITLES = ("whole circuit, as xafe", "comparator copy, as xthreshold.xcomp", "bias block, as xbias",
+          "detector, as xdet", "comparator, as xcomp")
+BLOCKS = {"xbias.": 2, "xdet.": 3, "xcomp.": 4}
+LINES = {"vbp": 2, "vbn": 2, "vbpc": 2, "vbnc": 2, "outamp": 3}
+
+
+def groups(names, cells):
+    """(source, target) pairs for each file: the whole circuit under the deck's xafe, a comparator
+    copy as xthreshold.xcomp, and each block as a top-level instance with the lines it drives."""
+    pairs = [[] for _ in FILES]
     for name in sorted(names):
-        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")):
+        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")) or not known(name, cells):
             continue
-        whole.append((name, name))
-        if name.startswith("xafe."):
-            inner = name[len("xafe."):]
-            blocks.append((name, inner))
-            if inner.startswith("xcomp.") and not inner.endswith(LATCH):
-                copy.append((name, "xthreshold." + inner))
-    return whole, copy, blocks
+        pairs[0].append((name, name))
+        inner = name[len("xafe."):] if name.startswith("xafe.") else None
+        if inner is None:
+            continue
+        if inner.startswith("xcomp.") and not inner.endswith(LATCH):
+            pairs[1].append((name, "xthreshold." + inner))
+        for prefix, group in BLOCKS.items():
+            if inner.startswith(prefix):
+                pairs[group].append((name, inner))
+        if inner in LINES:
+            pairs[LINES[inner]].append((name, inner))
+    return pairs
 
 
-FILES = ("nodesets.spice", "nodesets_copy.spice", "nodesets_blocks.spice")
-TITLES = ("whole circuit, as xafe", "comparator copy, as xthreshold.xcomp", "blocks, as top-level instances")
-
-
-def write(runs, folder):
+def write(runs, cells, folder):
     """One file for each group, so that a deck includes only nodes that it has."""
     nodes = set.intersection(*(set(run) for run in runs))
     missing = set.union(*(set(run) for run in runs)) - nodes
     if missing:
         raise RawError(f"nodes missing from some runs: {', '.join(sorted(missing))}")
-    for name, title, pairs in zip(FILES, TITLES, groups(nodes)):
+    for name, title, pairs in zip(FILES, TITLES, groups(nodes, cells)):
         lines = [HEADER, f"* Settled nodes of the {title}, as quadratics in the parameter vdd."]
         entries = []
         for source, target in pairs:
@@ -115,10 +166,12 @@ def write(runs, folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("rawfiles", nargs=3, help="operating_point.raw of three corners of distinct supply")
-    parser.add_argument("--folder", required=True, help="where the three files go")
+    parser.add_argument("--folder", required=True, help="where the files go")
+    parser.add_argument("--netlists", nargs="+", required=True,
+                        help="the operating_point deck and the netlists of every cell that it holds")
     arguments = parser.parse_args()
     try:
-        count = write([read_raw(path) for path in arguments.rawfiles], arguments.folder)
+        count = write([read_raw(path) for path in arguments.rawfiles], instances(arguments.netlists), arguments.folder)
     except RawError as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1

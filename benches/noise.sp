@@ -2,6 +2,8 @@ noise: detector noise, sensitivity and false wake-up estimates, and a counted no
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
+.include benches/nodesets.spice
+.include benches/nodesets_copy.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -15,15 +17,9 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
+* REFERENCE OBSERVER
 xobserve xafe.vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
-
-* START-UP LATCH RELEASED
-* The latch has an unstable balance point that an operating point can land on.
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0 v(xthreshold.xbias.sense)={vdd} v(xthreshold.xbias.start)=0
 
 * BOARD
 xcext vref 0 board_cext
@@ -42,7 +38,7 @@ enoise noisy gen smooth 0 0
 rgen noisy rfin 50
 
 * COMPARATOR COPY FOR THE THRESHOLD
-xthreshold vboard vref xafe.wp xafe.wn acin board_threshold
+xthreshold vboard vref xafe.vbn sel4 sel3 sel2 sel1 sel0 acin board_threshold
 vacin acin 0 dc 0 ac 0
 
 * R_FB THERMAL NOISE
@@ -65,6 +61,8 @@ fbias_noise xafe.xbias.res_top 0 vbias_noise 1
 * is the difference between two runs and needs no device names.
 cshort_p xafe.vbp vdd 1e-30
 cshort_n xafe.vbn 0 1e-30
+cshort_pc xafe.vbpc vdd 1e-30
+cshort_nc xafe.vbnc 0 1e-30
 
 * THERMAL VOLTAGE
 bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
@@ -158,9 +156,13 @@ print vm_min_mv
 * the same with the gate lines shorted to their rails
 alter cshort_p c = 1
 alter cshort_n c = 1
+alter cshort_pc c = 1
+alter cshort_nc c = 1
 noise v(xafe.outamp) vgen dec 50 1 10k 1
 alter cshort_p c = 1e-30
 alter cshort_n c = 1e-30
+alter cshort_pc c = 1e-30
+alter cshort_nc c = 1e-30
 let bias_sq = $total_sq - onoise_total^2
 let detector_sq = onoise_total^2 - $rfb_sq - $board_sq
 

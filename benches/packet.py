@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import sys
 
@@ -108,9 +109,15 @@ def decode(time, dout, env, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--case", nargs=2, action="append", default=[], metavar=("RECORD", "NAME"),
+                        help="a further packet record whose bit errors and extra edges print as FIGURE_NAME")
+    arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = decode(*read_waveform(os.path.join(folder, "packet.txt")))
+        cases = [(name, decode(*read_waveform(os.path.join(folder, record))))
+                 for record, name in arguments.case]
     except RecordError as error:
         print(f"packet: {error}", file=sys.stderr)
         return 1
@@ -124,6 +131,10 @@ def main():
             print(f"packet: the packet has no {name[2:6]} edge", file=sys.stderr)
             return 1
         print(f"{name} = {result[name]:.1f}")
+    for name, case in cases:
+        print(f"bits received {name} " + "".join(map(str, case["received"])))
+        print(f"bit_errors_{name} = {case['bit_errors']}")
+        print(f"extra_edges_{name} = {case['extra_edges']}")
     return 0
 
 

@@ -2,11 +2,14 @@ packet: 16-bit 1-0-1-0 packet at 7 mV on a 1 MHz carrier with the detector's noi
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
+.include benches/nodesets.spice
 
 .param amp=7m carrier=1meg bit=1m start=1m edge=1u step=20u
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+* vshift carries the supply steps of the step cases and is zero in the plain packet.
+vdd vdd shift {vdd}
+vshift shift 0 dc 0 pwl(0 0 1 0)
 vboard vboard 0 {vdd}
 
 * IP AT THE RESET CODE
@@ -17,15 +20,9 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
+* REFERENCE OBSERVER
 xobserve xafe.vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
-
-* START-UP LATCH RELEASED
-* The latch has an unstable balance point that an operating point can land on.
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
 
 * BOARD
 xcext vref 0 board_cext
@@ -75,5 +72,24 @@ let i_ref_na = iref * 1e9
 print i_ref_na
 linearize v(dout) v(env) v(vdd)
 wrdata packet.txt v(dout) v(env) v(vdd)
+
+* PACKETS ACROSS A SUPPLY STEP
+* 50 mV in 10 us, kept inside 1.1 to 1.3 V, so a case starts 50 mV toward mid-range where the
+* corner's supply sits at the range's edge. A step that lowers OUTAMP against VREF would add a 1
+* and one that raises it would lose a 1, and the first circuit moved OUTAMP with the supply, so
+* the step down comes in the middle of a 0 (8.5 ms) and the step up in the middle of a 1 (9.5 ms).
+let supply = v(vdd)[0]
+let above = (supply < 1.19) * 50m
+let below = (supply > 1.21) * -50m
+let above_after = above - 50m
+let below_after = below + 50m
+alter @vshift[pwl] = [ 0 $&above 8.5m $&above 8.51m $&above_after ]
+tran 1u 17m 0 200n
+linearize v(dout) v(env) v(vdd)
+wrdata packet_down.txt v(dout) v(env) v(vdd)
+alter @vshift[pwl] = [ 0 $&below 9.5m $&below 9.51m $&below_after ]
+tran 1u 17m 0 200n
+linearize v(dout) v(env) v(vdd)
+wrdata packet_up.txt v(dout) v(env) v(vdd)
 .endc
 .end

@@ -2,6 +2,7 @@ step: rectified step at OUTAMP for 5 mV at 1 MHz, whole circuit
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
+.include benches/nodesets.spice
 
 .param amp=5m carrier=1meg onset=0.5m
 
@@ -17,15 +18,9 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
+* REFERENCE OBSERVER
 xobserve xafe.vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
-
-* START-UP LATCH RELEASED
-* The latch has an unstable balance point that an operating point can land on.
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
 
 * BOARD
 xcext vref 0 board_cext

@@ -70,11 +70,12 @@ def hourly_level(variance, f0):
 
 
 def expected_wakeups(time, difference, variance, f0, level, reference, start, stop):
-    """Rice's rate integrated along OUTAMP - VREF over [start, stop], less the quiet rate.
+    """Rice's rate integrated along OUTAMP - VREF over [start, stop], where it exceeds the quiet rate.
 
     The threshold sits the level below the reference, the settled OUTAMP - VREF before the
     first step, so a fall of OUTAMP - VREF brings it closer. At or past the threshold the rate
-    is taken as f0.
+    is taken as f0. Where the step takes OUTAMP away from the threshold the quieter stretch is
+    not set against the louder one, so the figure is never negative.
     """
     quiet = crossing_rate(variance, f0, level)
     total = 0.0
@@ -83,7 +84,7 @@ def expected_wakeups(time, difference, variance, f0, level, reference, start, st
         if not start <= instant <= stop:
             continue
         distance = max(level + (value - reference), 0.0)
-        rate = crossing_rate(variance, f0, distance) - quiet
+        rate = max(crossing_rate(variance, f0, distance) - quiet, 0.0)
         if previous is not None:
             total += (instant - previous[0]) * (rate + previous[1]) / 2
         previous = (instant, rate)

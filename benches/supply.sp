@@ -2,6 +2,8 @@ supply: supply steps of 50 mV in 10 us with no carrier, whole circuit at the res
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
+.include benches/nodesets.spice
+.include benches/nodesets_copy.spice
 
 * The supply steps towards mid-range and back: down at tt and fast, up at slow.
 .param change=50m edge=10u first=2m second=102m
@@ -21,18 +23,10 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
-
 * REFERENCE OBSERVER
 * Its supply steps with the IP's, because a fixed one would hold its gate capacitance against
 * VBP through the step.
 xobserve xafe.vbp vdd board_observer
-
-* START-UP LATCHES RELEASED
-* The latch has an unstable balance point that an operating point can land on.
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0 v(xthreshold.xbias.sense)={vdd} v(xthreshold.xbias.start)=0
 
 * BOARD
 xcext vref 0 board_cext
@@ -42,13 +36,13 @@ vgen gen 0 dc 0 ac 0
 rgen gen rfin 50
 
 * COMPARATOR COPY FOR THE THRESHOLD
-* The copy and its bias block step with the IP. Its offset is bisected at the reset code before
+* The copy steps with the IP, on its code lines and a buffered copy of its VBN. Its offset is bisected at the reset code before
 * the step, and through the step a servo moves its INN by v(servo) to hold its second stage at
 * mid-supply, so that the offset plus v(servo) is the copy's threshold at every instant. The
 * servo acts only after time zero, because in an operating point it would leave Newton's method a
 * residual (doc/notes/benches-threshold-copy.md). It crosses over near 1 kHz, inside the copy's own
 * band of 2 to 4 kHz, so it tracks the threshold that the comparator can act on.
-xthreshold vdd vref xafe.wp xafe.wn acin board_threshold
+xthreshold vdd vref xafe.vbn sel4 sel3 sel2 sel1 sel0 acin board_threshold
 vacin acin servo dc 0 ac 0
 bservo servo 0 i = time > 0 ? 3e-3 * (v(xthreshold.xcomp.xstage.x) - v(vdd) / 2) : 0
 cservo servo 0 1m
@@ -152,7 +146,7 @@ tran 2u 202m 0 10u
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let threshold = v(xthreshold.offset) + v(servo)
 let difference = v(xafe.outamp) - v(vref)
-linearize v(vdd) vsg_vbp v(xafe.xdet.x) difference v(xafe.wp) v(xafe.wn) threshold v(dout)
-wrdata supply.txt v(vdd) vsg_vbp v(xafe.xdet.x) difference v(xafe.wp) v(xafe.wn) threshold v(dout)
+linearize v(vdd) vsg_vbp v(xafe.xdet.x) difference v(xafe.xcomp.wp) v(xafe.xcomp.wn) threshold v(dout)
+wrdata supply.txt v(vdd) vsg_vbp v(xafe.xdet.x) difference v(xafe.xcomp.wp) v(xafe.xcomp.wn) threshold v(dout)
 .endc
 .end

@@ -29,7 +29,16 @@ set m1_gate 5.16                 ;# lower edge of M1's upper gate contacts
 set x_m2 45.5
 set y_m2 29.775                  ;# lower gate contact of M2 level with M1's drain strap
 set m2_pad 1.145
-set ring {37 23.5 49 38}
+set m2_gate 1.275                ;# gate contacts of M2 and MFC, from the device centre
+set x_mfc 48.4                   ;# beside M2, so that FD is one short m1 bridge
+set ring {37 23.5 51.5 38}
+
+set x_cascode 45                 ;# MCAS above the I_det row, drain end towards the X trunk
+set y_cascode 63.2
+set cascode_pad 8.145            ;# source and drain pads of MCAS, from its centre
+set cascode_gate 0.53            ;# gate contact strips either side of MCAS
+set trunk_vbpc 49
+set trunk_vbnc $x_mfc
 
 set x_co 42
 set y_co 70
@@ -45,7 +54,10 @@ set rectifier [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
 set follower [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 2 l 2 nf 1 guard 0]
 set sink_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 16 nf 1 guard 0]
-set source_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 16 nf 1 guard 0]
+set source_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    w 1 l 16 nf 1 guard 0]
+set cascode [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    w 0.42 l 16 nf 1 guard 0]
 set output_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 7.4 l 7.4]
 set bypass_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 17 l 17]
 units microns
@@ -158,18 +170,40 @@ hwire m2 $y_fol_drain $trunk_outamp [expr {$x_fol_last - $unit_pitch + 0.5}] 0.5
 via via2 $trunk_outamp $y_fol_drain
 
 # I_DET SOURCES
+# The well runs on over the cascode and 2.5 um beyond it, so that the fringe
+# field of VBPC ends on the well, which follows VDD, rather than on the substrate.
 set x_det_last [unit_row $source_unit 8 $y_det nsc 0.82 VBP]
-rect nwell [expr {$x_row - 1.6}] [expr {$y_det - 9.8}] [expr {$x_det_last + 1.6}] [expr {$y_det + 10.2}]
+rect nwell [expr {$x_row - 1.6}] [expr {$y_det - 9.8}] [expr {$x_det_last + 1.6}] [expr {$y_cascode + 2.5}]
 set y_det_drain [expr {$y_det + 8.5}]
-hwire m2 $y_det_drain $trunk_x [expr {$x_det_last - $unit_pitch + 0.5}] 0.55
-via via2 $trunk_x $y_det_drain
+hwire m2 $y_det_drain [expr {$x_row + $unit_pitch - 0.5}] [expr {$x_det_last - $unit_pitch + 0.5}] 0.55
 set y_det_rail [expr {$y_det - 9.2}]
 hwire m2 $y_det_rail $x_det_last $trunk_vdd 0.7
 via via2 $trunk_vdd $y_det_rail
 
+# CASCODE
+# MCAS lies along the top of the row and shares its upper tap strip. Its source
+# comes down to the CAS bus, and its drain is at the far end beside the X trunk,
+# which keeps X off the well, the tap strips and CAS.
+place $cascode $x_cascode $y_cascode
+set x_cas [expr {$x_cascode + $cascode_pad}]
+via via1 $x_cas $y_cascode
+vwire m2 $x_cas $y_det_drain $y_cascode
+pin CAS m2 $x_cas [expr {$y_det_drain + 1}]
+
+set x_cascode_drain [expr {$x_cascode - $cascode_pad}]
+via via1 $x_cascode_drain $y_cascode
+hwire m2 $y_cascode $trunk_x $x_cascode_drain
+via via2 $trunk_x $y_cascode
+
+# Upper gate strip to VBPC
+set y_vbpc [expr {$y_cascode + $cascode_gate}]
+via via1 $trunk_vbpc $y_vbpc
+via via2 $trunk_vbpc $y_vbpc
+
 # RECTIFIER AND FOLLOWER
 place $rectifier $x_m1 $y_m1
 place $follower $x_m2 $y_m2
+place $follower $x_mfc $y_m2     ;# MFC, the same size as M2
 substrate_ring {*}$ring
 lassign $ring ring_left ring_bottom ring_right ring_top
 via via1 $ring_right $ring_bottom
@@ -197,13 +231,23 @@ via via1 $x_m2 $y_x
 hwire m2 $y_x $trunk_x $x_m2
 via via2 $trunk_x $y_x
 
-# M2 source to OUTAMP, drain to VDD
+# M2 source to OUTAMP
 via via1 [expr {$x_m2 - $m2_pad}] $y_m2
 hwire m2 $y_m2 $trunk_outamp [expr {$x_m2 - $m2_pad}]
 via via2 $trunk_outamp $y_m2
-via via1 [expr {$x_m2 + $m2_pad}] $y_m2
-hwire m2 $y_m2 [expr {$x_m2 + $m2_pad}] $trunk_vdd
+
+# FD: M2 drain to MFC source
+set x_fd [expr {($x_m2 + $x_mfc) / 2.0}]
+hwire m1 $y_m2 [expr {$x_m2 + $m2_pad}] [expr {$x_mfc - $m2_pad}] 1
+pin FD m1 $x_fd $y_m2
+
+# MFC drain to VDD, upper gate contact to VBNC
+via via1 [expr {$x_mfc + $m2_pad}] $y_m2
+hwire m2 $y_m2 [expr {$x_mfc + $m2_pad}] $trunk_vdd
 via via2 $trunk_vdd $y_m2
+set y_vbnc [expr {$y_m2 + $m2_gate}]
+via via1 $trunk_vbnc $y_vbnc
+via via2 $trunk_vbnc $y_vbnc
 
 # OUTPUT CAPACITOR
 place $output_cap $x_co $y_co
@@ -279,6 +323,8 @@ vwire m3 $trunk_vref [expr {$y_vref_end - 0.3}] [expr {$y_bypass_gap + 0.3}] $tr
 vwire m3 $trunk_x [expr {$y_x - 0.3}] [expr {$y_co + 0.3}] $trunk_width
 vwire m3 $trunk_vss [expr {$y_rail - 0.35}] [expr {$y_bypass_high + 8.7}] $trunk_width
 vwire m3 $trunk_vdd [expr {$y_m2 - 0.3}] [expr {$y_det_rail + 0.3}] $trunk_width
+vwire m3 $trunk_vbpc [expr {$y_vbpc - 0.3}] [expr {$y_cascode + 2.2}] $trunk_width
+vwire m3 $trunk_vbnc [expr {$y_vbnc - 0.3}] [expr {$ring_top - 0.5}] $trunk_width
 
 # LABELS
 pin VDD m3 $trunk_vdd 35
@@ -286,6 +332,8 @@ pin VSS m3 $trunk_vss 50
 pin OUTAMP m3 $trunk_outamp 15
 pin VREF m3 $trunk_vref 60
 pin X m3 $trunk_x 50
+pin VBPC m3 $trunk_vbpc [expr {$y_cascode + 1.8}]
+pin VBNC m3 $trunk_vbnc [expr {$ring_top - 1}]
 
 select top cell
 gds write arcwake_detector

@@ -86,13 +86,17 @@ class KnownAnswers(unittest.TestCase):
 
 
 class BadInput(unittest.TestCase):
-    def run_script(self, text):
+    def run_script(self, text, cases=(), arguments=()):
         with tempfile.TemporaryDirectory() as folder:
             if text is not None:
                 with open(os.path.join(folder, "packet.txt"), "w") as handle:
                     handle.write(text)
+            for name, case_text in cases:
+                with open(os.path.join(folder, name), "w") as handle:
+                    handle.write(case_text)
             environment = dict(os.environ, SIGNOFF_DIR=folder)
-            return subprocess.run([sys.executable, SCRIPT], env=environment, capture_output=True, text=True)
+            return subprocess.run([sys.executable, SCRIPT, *arguments], env=environment,
+                                  capture_output=True, text=True)
 
     def test_missing_file_fails(self):
         self.assertNotEqual(self.run_script(None).returncode, 0)
@@ -122,6 +126,43 @@ class BadInput(unittest.TestCase):
         figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
         self.assertAlmostEqual(float(figures["t_fall_max_us"]), 350, delta=2)
         self.assertAlmostEqual(float(figures["t_rise_max_us"]), 150, delta=2)
+
+
+
+def as_text(record):
+    return "\n".join(" ".join(str(value) for value in row) for row in zip(*record)) + "\n"
+
+
+class StepCases(unittest.TestCase):
+    def setUp(self):
+        self.clean = as_text(synthetic([150e-6] * 8, [350e-6] * 8))
+        time, dout, env, vdd = synthetic([150e-6] * 8, [350e-6] * 8)
+        stepped = [supply - 0.05 if t > 8.5e-3 else supply for t, supply in zip(time, vdd)]
+        glitch = [1.15 if 8.5e-3 < t < 8.6e-3 else min(d, s) for t, d, s in zip(time, dout, stepped)]
+        self.stepped = as_text((time, glitch, env, stepped))
+
+    def test_cases_print_their_own_figures(self):
+        run = BadInput.run_script(self, self.clean, cases=[("down.txt", self.stepped), ("up.txt", self.clean)],
+                                  arguments=["--case", "down.txt", "step_down", "--case", "up.txt", "step_up"])
+        self.assertEqual(run.returncode, 0, run.stderr)
+        figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+        self.assertEqual(figures["extra_edges"], "0")
+        self.assertEqual(figures["bit_errors_step_down"], "0")
+        self.assertEqual(figures["extra_edges_step_down"], "2")
+        self.assertEqual(figures["extra_edges_step_up"], "0")
+
+    def test_threshold_follows_the_stepped_supply(self):
+        time, dout, env, vdd = synthetic([150e-6] * 8, [350e-6] * 8)
+        stepped = [supply - 0.05 if t > 8.5e-3 else supply for t, supply in zip(time, vdd)]
+        lowered = [min(d, s) for d, s in zip(dout, stepped)]
+        result = packet.decode(time, lowered, env, stepped)
+        self.assertEqual(result["bit_errors"], 0)
+        self.assertEqual(result["extra_edges"], 0)
+
+    def test_missing_case_fails(self):
+        run = BadInput.run_script(self, self.clean, arguments=["--case", "down.txt", "step_down"])
+        self.assertNotEqual(run.returncode, 0)
+        self.assertNotIn("bit_errors", run.stdout)
 
 
 if __name__ == "__main__":

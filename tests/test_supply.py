@@ -67,11 +67,10 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(result["wakeups_first_step"] / expected, 1.0, delta=0.05)
         self.assertEqual(result["dout_edges"], 0)
 
-    def test_rise_toward_vref_is_quieter(self):
-        # A swing away from the threshold lowers the rate below the quiet one.
+    def test_rise_away_from_the_threshold_adds_nothing(self):
         with tempfile.TemporaryDirectory() as folder:
             result = figures(folder, swing=+3e-3)
-        self.assertLess(result["wakeups_first_step"], 0)
+        self.assertEqual(result["wakeups_first_step"], 0)
         self.assertAlmostEqual(result["difference_swing_mv"], 3.0, places=6)
 
     def test_larger_of_both_steps_in_either_order(self):

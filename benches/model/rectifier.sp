@@ -1,16 +1,18 @@
 * model run: M1's rectified current at 1 MHz with X and VREF held, and OUTAMP's floor
 
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn arcwake_bias
+xbias vdd 0 vbp vbn vbpc vbnc arcwake_bias
 xobserve vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
-.nodeset v(vbp)={vdd-0.8} v(vbn)=0.4
 
 * DETECTOR HELD AT ITS OPERATING POINT
 * X and VREF sit on sources at the values of the loop run's operating point, so M1's rectified
 * current flows into vx and the follower sees X alone.
-xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
+xdet vdd 0 rfin vref outamp vbp vbn vbpc vbnc arcwake_detector
 vx xdet.x 0 dc {x_op}
 vhold vref 0 dc {vref_op}
 vgen gen 0 dc 0 sin(0 {amp} {carrier} {onset})
