@@ -274,8 +274,8 @@ class Kit:
                 raise TempcoError(f".model {model} of {BASE} has no {key}")
         first = re.search(r"\s([A-Za-z_]\w*)\s*=", subcircuit["header"])
         header = assignments(subcircuit["header"][first.start():]) if first else {}
-        return {"name": name, "expression": expression, "source": subcircuit["source"], "model": model, "card": card, "defaults": header,
-                "params": subcircuit["params"]}
+        return {"name": name, "expression": expression, "source": subcircuit["source"], "model": model, "card": card,
+                "defaults": header, "params": subcircuit["params"]}
 
     def coefficient(self):
         """(tc1, tc2, tnom) of the body's model at this corner."""
@@ -302,8 +302,8 @@ class Kit:
             raise TempcoError(f"the kit has no .subckt {device}")
         calls = [card for card in wrapper["elements"] if re.search(rf"\s{BASE}(\s|$)", card, re.I)]
         values = assignments(" ".join(calls[0].split()[5:])) if len(calls) == 1 else {}
-        if "w" not in values or not PLAIN_NUMBER.fullmatch(values["w"]):
-            raise TempcoError(f"cannot read the width that {device} gives {BASE}")
+        if "w" not in values or not PLAIN_NUMBER.fullmatch(values["w"]) or values.get("l", "").lower() != "l":
+            raise TempcoError(f"cannot read how {device} calls {BASE} (a plain w and l=l are expected)")
         return float(values["w"])
 
     def length_for(self, w, l, factor, mult=1.0):
