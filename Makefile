@@ -95,6 +95,26 @@ nodesets: netlists layouts
 	python3 benches/nodesets.py $(NODESET_RUNS) --folder benches \
 	  --netlists benches/operating_point.sp spice/arcwake_afe.spice spice/arcwake_comparator.spice $(NETLISTS)
 
+# TEMPERATURE COEFFICIENT RECORD
+# The idle, bias, loop and delay benches at slow and fast on copies of the cell netlists whose
+# res_xhigh_po lengths carry the kit's coefficient at the corner's temperature, and again on the
+# netlists as drawn, two at a time; doc/tempco_table.py then prints the table of doc/tempco.md
+# (records/tempco.toml).
+TEMPCO_BENCHES := idle bias loop delay
+TEMPCO_CORNERS := slow fast
+
+.PHONY: tempco
+tempco: netlists logic-netlist
+	rm -rf build/tempco build/records/tempco.* build/records/no_tempco.*
+	python3 flow/tempco_netlists.py --out build/tempco $(TEMPCO_CORNERS:%=--corner %) $(NETLISTS)
+	@mkdir -p build/records
+	@for bench in $(TEMPCO_BENCHES); do for corner in $(TEMPCO_CORNERS); do \
+	  echo "tempco $$bench $$corner build/tempco/$$corner"; echo "no_tempco $$bench $$corner build/xschem"; \
+	done; done | xargs -P 2 -L 1 sh -c 'signoff sim records/tempco.toml $$1 --corner $$2 -D netlists=$$3 \
+	  --out build/records/$$0.$$1.$$2 > build/records/$$0.$$1.$$2.log 2>&1; echo "$$0 $$1 $$2: exit $$?"'
+	git log -1 --format='commit %h' > build/records/tempco.run
+	python3 doc/tempco_table.py --records build/records --tempco build/tempco
+
 # MODEL RECORDS
 # The long records on the real-number model at tt, run in Icarus by benches/model_records.py
 # (doc/model-records.md). The model and noise benches run first, side by side, where their
