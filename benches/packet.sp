@@ -73,23 +73,19 @@ print i_ref_na
 linearize v(dout) v(env) v(vdd)
 wrdata packet.txt v(dout) v(env) v(vdd)
 
-* PACKETS ACROSS A SUPPLY STEP
-* 50 mV in 10 us, kept inside 1.1 to 1.3 V, so a case starts 50 mV toward mid-range where the
-* corner's supply sits at the range's edge. A step that lowers OUTAMP against VREF would add a 1
-* and one that raises it would lose a 1, and the first circuit moved OUTAMP with the supply, so
-* the step down comes in the middle of a 0 (8.5 ms) and the step up in the middle of a 1 (9.5 ms).
+* PACKET ACROSS SUPPLY STEPS
+* 50 mV in 10 us down and, 5 ms later, back up, inside 1.1 to 1.3 V, so the case starts 50 mV
+* above the corner's supply at 1.1 V. A step that lowers OUTAMP against VREF would add a 1 and one
+* that raises it would lose a 1, and the first circuit moved OUTAMP with the supply, so the step
+* down comes in the middle of a 0 (8.5 ms) and the step up in the middle of a 1 (13.5 ms). The
+* operating point takes the source's dc value, so that is set as well.
 let supply = v(vdd)[0]
-let above = (supply < 1.19) * 50m
-let below = (supply > 1.21) * -50m
-let above_after = above - 50m
-let below_after = below + 50m
-alter @vshift[pwl] = [ 0 $&above 8.5m $&above 8.51m $&above_after ]
+let above = (supply lt 1.19) * 50m
+let below = above - 50m
+alter @vshift[dc] = $&above
+alter @vshift[pwl] = [ 0 $&above 8.5m $&above 8.51m $&below 13.5m $&below 13.51m $&above ]
 tran 1u 17m 0 200n
 linearize v(dout) v(env) v(vdd)
-wrdata packet_down.txt v(dout) v(env) v(vdd)
-alter @vshift[pwl] = [ 0 $&below 9.5m $&below 9.51m $&below_after ]
-tran 1u 17m 0 200n
-linearize v(dout) v(env) v(vdd)
-wrdata packet_up.txt v(dout) v(env) v(vdd)
+wrdata packet_steps.txt v(dout) v(env) v(vdd)
 .endc
 .end

@@ -140,3 +140,84 @@ The first circuit was read as netlists and benches and its CI run repeated. Then
      - CI time of the rf868 and packet benches, in the README
 
 A further failure was met while the noisy packet was brought up: the comparator's second-stage sources kicked VBP on every DOUT edge and, through I_det, pushed OUTAMP back towards the threshold. It was not a review finding. The fix and its run are in doc/notes/comparator-second-stage-kick.md, and the rows packet_extra_edges and wakeup_count cover it.
+
+Review of the drawn core, model and logic
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R4-1
+     - The false wake-up row holds for the nominal part only. A part at 3 sigma of offset reaches about 370 an hour at slow, and the datasheet lets parts run untrimmed.
+     - high
+     - Not answered here. A reset code that holds one an hour at 3 sigma of offset, and a calibration mode that sets each part's code from its own counted noise crossings, are the next stage of the IP.
+     - listed in signoff/pending until the calibration mode is built
+   * - R4-2
+     - With no carrier a 50 mV supply step in 10 us moved OUTAMP - VREF by about 14 mV and DOUT rose at every corner.
+     - high
+     - I_det and the follower are cascoded, VBP comes from a cascoded core over a VDD shield, and the ladder sits in the comparator's tail (doc/notes/detector-supply-step.md). The same step now moves OUTAMP - VREF by 0.5 to 0.6 mV with no DOUT edge.
+     - supply bench at every corner (rows supply_step_dout, supply_step_swing, supply_step_wakeups); packet bench across the steps (rows packet_step_errors, packet_step_edges)
+   * - R4-3
+     - The delay bench held INP at 0.3 V, a common mode that the part never sees.
+     - low
+     - INP is the VREF of a detector with its C_ext in the same deck, as in the offset and trim benches.
+     - delay bench (row comparator_delay)
+   * - R4-4
+     - The bias block's filter capacitors were 38.5 um MIMs, beyond the kit generator's 30 um.
+     - medium
+     - The VBP filter is now ten MIMs of 30 x 29.7 um in the schematic, so every part can be drawn at its simulated size. The bias block's layout is later work.
+     - noise and startup benches on the split capacitors; the bias block's drawn configuration once it exists
+   * - R4-5
+     - No bench watched DOUT while the supply dipped or ramped.
+     - medium
+     - The startup bench records DOUT in its 100 us, dip, 20 ms and 1 us cases and prints the last DOUT edge after the supply reaches its final value. The datasheet states how long DOUT is invalid after power-up and after a dip.
+     - startup bench (rows dout_startup, dout_dip, dout_ramp_20ms, dout_ramp_1us); benches/dout_watch.py with its tests
+   * - R4-6
+     - ngspice drops res_xhigh_po's temperature coefficient, and the hand-completed fast reference current reached 3.05 nA against the 3 nA bound.
+     - medium
+     - `make tempco` reruns the idle, bias, loop and delay benches at slow and fast on netlist copies whose resistor lengths carry the kit's coefficient (doc/tempco.md). The reference-current rows have a band for each corner around its own current, with the tempco run's currents inside and the start-up latch's balance point outside.
+     - `make tempco` record; reference_current rows at each corner
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R5-1
+     - A replica detector and a filtered supply do not fit, a cascode on I_det can raise R_o, and the path of the supply error was not known.
+     - high
+     - The supply bench measured the path first (VDD - VBP, X, OUTAMP - VREF, the wells and the comparator's own threshold). The cure keeps g_m1 R_o, the output pole and the weighted noise within 10% of the first circuit's, because the extra R_o of the cascode is small next to M1's own.
+     - supply bench; loop bench (rows detector_gain, output_pole); noise bench
+   * - R5-2
+     - No DOUT edge is too loose for a calibrated part, which sits at its one-an-hour level.
+     - high
+     - The swing of OUTAMP - VREF is budgeted at 1 mV, and the expected false wake-ups a step, Rice's rate integrated along the simulated OUTAMP - VREF with the threshold at the one-an-hour level of the same deck's weighted noise, at 0.01 (an estimate). The packet runs across a step down and a step up at the reset code.
+     - supply bench (rows supply_step_swing, supply_step_wakeups); packet bench (rows packet_step_errors, packet_step_edges)
+   * - R5-3
+     - The planned calibration scan reads a DOUT held high as quiet.
+     - high
+     - Answered with the calibration mode, the next stage of the IP.
+     - listed in signoff/pending
+   * - R5-4
+     - A code found at one temperature is not safe at another.
+     - high
+     - Answered with the calibration mode, the next stage of the IP.
+     - listed in signoff/pending
+   * - R5-5
+     - CI could not absorb the new benches within 120 minutes on a 2-core machine.
+     - high
+     - The rf868 bench runs one detector with its two carriers in transients of their own, the supply steps share the packet bench's .noise in one more transient, and the long records stay make targets. The README gives each bench's share of the core-minutes.
+     - CI time on a clean clone, in the README
