@@ -108,7 +108,7 @@ Three simulator settings matter:
 - The bias block's start-up latch has an unstable balance point that an operating point can land on, so the whole-circuit decks start it released with a .nodeset, and every bench that starts from an operating point bounds the reference current it runs on.
 - The ladder's res_xhigh_po string has false operating points, so every deck that holds it seeds WP and WN near their taps (doc/notes/ladder-reset-threshold.md).
 
-The Python measurements (benches/packet.py, settling.py, rf868.py and wakeups.py) have their own tests in tests/, which `make check` runs first.
+The Python measurements (benches/packet.py, settling.py, dout_watch.py, rf868.py and wakeups.py) have their own tests in tests/, which `make check` runs first.
 
 ## Estimated wire loads
 
