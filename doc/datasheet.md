@@ -64,7 +64,7 @@ After a dip from the settled state to 0.3 V for 1 ms, DOUT goes high with no car
 
 Treat DOUT as invalid for 100 ms after VDD returns from a dip, and until the detector has started after a ramp from zero.
 
-The table gives the last DOUT edge after VDD reaches its final value, without noise, at the reset code (startup bench; rows dout_startup, dout_dip, dout_ramp_20ms and dout_ramp_1us, at most 5 s). The figures come from `signoff sim signoff/arcwake.toml startup --corner X` on commit COMMIT, with the detector and the input pair extracted and the other blocks schematic.
+The table gives the last DOUT edge after VDD reaches its final value, without noise, at the reset code (startup bench; rows dout_startup, dout_dip, dout_ramp_20ms and dout_ramp_1us, at most 5 s). The figures come from `signoff sim signoff/arcwake.toml startup --corner X` on commit 3fecf30, with the bench's post command of doc/notes/benches-startup-dout.md, the detector and the input pair extracted and the other blocks schematic.
 
 | case | tt | slow | fast |
 |---|---|---|---|
