@@ -37,4 +37,4 @@ Besides each figure it prints _origin, _edges (after the origin), _tail_edges, _
 
 ## Cost
 
-Per corner, the three tails cost 2.3 to 2.9 s of analysis each, and the dip costs what it did (10.7 s at fast). See the report of the change for `signoff sim` CPU times before and after.
+The bench simulates 23.5k time points a corner against about 21.6k before, plus four operating points (the dip's and the tails'). The three tails take 2.1 to 4.7 s of analysis time each, and the dip takes what it did (10.7 to 14.4 s at fast). `signoff sim` CPU time a corner, measured on a shared machine whose own timing varied by 15%, was 1.0 to 1.4 min before and 1.3 to 1.7 min after. Runs of the old and new bench side by side gave tt 82.0 against 82.0 s, slow 84.4 against 97.4 s and fast 78.3 against 93.8 s.
