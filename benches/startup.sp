@@ -5,7 +5,7 @@ startup: reference start-up from supply ramps of 100 us, 20 ms and 1 us and afte
 
 * SUPPLIES
 * The dip stays beyond the end of the run until a case moves it in. The supply starts at
-* start times its final value: 0 for the ramps, 1 for the dip, which starts settled.
+* start times its final value: 0 for the ramps, 1 for the dip and the tails.
 .param ramp=100u dip_start=10 dip_level=0.3 start=0
 vdd vdd 0 pwl(0 {start*vdd} {ramp} {vdd} {dip_start} {vdd} {dip_start+5u} {dip_level}
 + {dip_start+1.005m} {dip_level} {dip_start+1.01m} {vdd})
@@ -21,11 +21,11 @@ xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
-* SETTLED STATE FOR THE DIP
-* Only the dip starts from an operating point, at the full supply, which holds C_ext charged
-* as the detector loop leaves it after a few seconds. The ramps start from zero, where these
-* guesses are released to the one solution. The latch has an unstable balance point that an
-* operating point can land on, and the ladder has false operating points
+* OPERATING POINTS AT THE FULL SUPPLY
+* The dip and the tails start from an operating point at the full supply. For the dip it holds
+* C_ext charged as the detector loop leaves it after a few seconds. The ramps start from zero,
+* where these guesses are released to the one solution. The latch has an unstable balance
+* point that an operating point can land on, and the ladder has false operating points
 * (doc/notes/ladder-reset-threshold.md).
 .nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
 .nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
