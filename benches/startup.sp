@@ -22,13 +22,11 @@ xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
 * OPERATING POINTS AT THE FULL SUPPLY
-* The dip and the tails start from an operating point at the full supply. For the dip it holds
-* C_ext charged as the detector loop leaves it after a few seconds. The ramps start from zero,
-* where these guesses are released to the one solution. The latch has an unstable balance
-* point that an operating point can land on, and the ladder has false operating points
-* (doc/notes/ladder-reset-threshold.md).
-.nodeset v(xafe.wp)={vdd-0.036} v(xafe.wn)={vdd-0.007}
-.nodeset v(xafe.xbias.sense)={vdd} v(xafe.xbias.start)=0
+* The dip and the tails start from an operating point at the full supply, which for the dip
+* holds C_ext as charged as the detector loop leaves it. The settled nodes of the whole circuit
+* keep that operating point off the latch's balance point and the ladder's false states. The
+* ramps start from zero supply, where the nodesets release to the one solution.
+.include benches/nodesets.spice
 
 * VREF HELD FOR A TAIL'S START
 * A tail starts from the operating point at the full supply with VREF held, through 1 Ohm,
@@ -44,14 +42,15 @@ xload dout vboard 0 board_dout
 rgen rfin 0 50
 
 * LINE OBSERVERS
-* One unit source on each bias line shows the current that every consumer copies.
-xobserve_p drain_p xafe.vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One unit source on VBP and one unit sink on VBN show the current that every consumer copies.
+* VBPC and VBNC are gate lines and are watched as voltages.
+xobserve_p drain_p xafe.vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vobserve_p drain_p mid 0
 xobserve_n drain_n xafe.vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vobserve_n mid drain_n 0
 bmid mid 0 v = v(vdd) / 2
-.save v(vdd) v(xafe.vbp) v(xafe.vbn) i(vobserve_p) i(vobserve_n) v(dout) v(xafe.outamp) v(vref)
-+ v(xafe.wp) v(xafe.wn)
+.save v(vdd) v(xafe.vbp) v(xafe.vbn) v(xafe.vbpc) v(xafe.vbnc) i(vobserve_p) i(vobserve_n)
++ v(dout) v(xafe.outamp) v(vref) v(xafe.xcomp.wp) v(xafe.xcomp.wn)
 
 .control
 set num_threads=1
@@ -77,9 +76,11 @@ let i_vbp_na = i(vobserve_p) * 1e9
 let i_vbn_na = i(vobserve_n) * 1e9
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let vgs_vbn = v(xafe.vbn)
+let vsg_vbpc = v(vdd) - v(xafe.vbpc)
+let vgs_vbnc = v(xafe.vbnc)
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
-wrdata startup.txt i_vbp_na i_vbn_na vsg_vbp vgs_vbn
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
+wrdata startup.txt i_vbp_na i_vbn_na vsg_vbp vgs_vbn vsg_vbpc vgs_vbnc
 wrdata startup_dout.txt v(vdd) v(dout) ovr v(vref) taps
 
 * its tail
@@ -93,7 +94,7 @@ reset
 option method=gear
 tran 1m 3 0 5m
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
 wrdata startup_dout_tail.txt v(vdd) v(dout) ovr v(vref) taps
 
 * DIP FROM THE SETTLED STATE
@@ -113,15 +114,30 @@ let i_vbp_na = i(vobserve_p) * 1e9
 let i_vbn_na = i(vobserve_n) * 1e9
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let vgs_vbn = v(xafe.vbn)
+let vsg_vbpc = v(vdd) - v(xafe.vbpc)
+let vgs_vbnc = v(xafe.vbnc)
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
-wrdata startup_dip.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
+wrdata startup_dip.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn vsg_vbpc vgs_vbnc
 wrdata startup_dout_dip.txt v(vdd) v(dout) ovr v(vref) taps
+
+* its tail
+let vref_run = v(vref)
+let vref_end = vref_run[length(vref_run) - 1]
+alterparam vref_hold = $&vref_end
+alterparam hold = 1
+alterparam dip_start = 10
+reset
+option method=gear
+tran 1m 3 0 5m
+let ovr = v(xafe.outamp) - v(vref)
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
+wrdata startup_dout_dip_tail.txt v(vdd) v(dout) ovr v(vref) taps
 
 * RAMP OF 20 MS
 * Recorded from the start, because the core can start well before the end of the ramp.
+alterparam hold = 0
 alterparam start = 0
-alterparam dip_start = 10
 alterparam ramp = 20m
 reset
 option method=gear
@@ -130,9 +146,11 @@ let i_vbp_na = i(vobserve_p) * 1e9
 let i_vbn_na = i(vobserve_n) * 1e9
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let vgs_vbn = v(xafe.vbn)
+let vsg_vbpc = v(vdd) - v(xafe.vbpc)
+let vgs_vbnc = v(xafe.vbnc)
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
-wrdata startup_long_ramp.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
+wrdata startup_long_ramp.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn vsg_vbpc vgs_vbnc
 wrdata startup_dout_long_ramp.txt v(vdd) v(dout) ovr v(vref) taps
 
 * its tail
@@ -145,7 +163,7 @@ reset
 option method=gear
 tran 1m 3 0 5m
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
 wrdata startup_dout_long_ramp_tail.txt v(vdd) v(dout) ovr v(vref) taps
 
 * RAMP OF 1 US
@@ -159,9 +177,11 @@ let i_vbp_na = i(vobserve_p) * 1e9
 let i_vbn_na = i(vobserve_n) * 1e9
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let vgs_vbn = v(xafe.vbn)
+let vsg_vbpc = v(vdd) - v(xafe.vbpc)
+let vgs_vbnc = v(xafe.vbnc)
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
-wrdata startup_short_ramp.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
+wrdata startup_short_ramp.txt v(vdd) i_vbp_na i_vbn_na vsg_vbp vgs_vbn vsg_vbpc vgs_vbnc
 wrdata startup_dout_short_ramp.txt v(vdd) v(dout) ovr v(vref) taps
 
 * its tail
@@ -174,7 +194,7 @@ reset
 option method=gear
 tran 1m 3 0 5m
 let ovr = v(xafe.outamp) - v(vref)
-let taps = v(xafe.wn) - v(xafe.wp)
+let taps = v(xafe.xcomp.wn) - v(xafe.xcomp.wp)
 wrdata startup_dout_short_ramp_tail.txt v(vdd) v(dout) ovr v(vref) taps
 .endc
 .end

@@ -56,20 +56,16 @@ A leakage I_leak from VREF to VSS shifts the threshold by I_leak R_fb, so C_ext 
 
 ## DOUT after power-up and after a dip
 
-Draft. The figures are provisional, because the bias block, detector, comparator and ladder are being changed.
+After a supply ramp from zero (100 us, 20 ms or 1 us) DOUT has no edge once VDD has reached its final value, at any corner. It cannot see a carrier until C_ext has charged, though, because VREF starts at zero with M1 off (detector_startup, 1.06 to 2.55 s on the schematic). In a 20 ms ramp at fast DOUT follows VDD high from 0.43 to 0.74 V, below the supply range.
 
-After a supply ramp from zero (100 us, 20 ms or 1 us), DOUT has no edge once VDD has reached its final value, at any corner. It cannot yet see a carrier, though: VREF starts at zero with M1 off, and the detector is ready only when C_ext has charged (detector_startup, 0.40 to 1.55 s). While VDD is still ramping below the supply range, DOUT can follow it high: from 12.2 to 14.4 ms (VDD 0.73 to 0.86 V) in a 20 ms ramp at tt, and for 14 us at the end of a 100 us ramp at fast.
+After a dip from the settled state to 0.3 V for 1 ms, DOUT goes high with no carrier until 4.4 ms (tt), 8.2 ms (slow) and 37 us (fast) after VDD returns, and then stays low. The cause is the bias block's restart after the dip (doc/notes/detector-dip-false-wakeup.md). The wake-up controller must ignore DOUT for a while after VDD returns from a dip, and until the detector has started after a ramp from zero. Without noise 8.2 ms is enough after a dip. The window that also covers noise has not been estimated for this circuit.
 
-After a dip from the settled state to 0.3 V for 1 ms, DOUT goes high with no carrier. It stays high until 22.8 ms (tt), 25.8 ms (slow) and 10.4 ms (fast) after VDD returns. At slow a 2 us pulse comes first, 84 us after VDD returns. The cause is the bias start-up pushing charge into C_ext (doc/notes/detector-dip-false-wakeup.md). With the detector's noise, further false rises follow, at an estimated rate that falls below 0.01 a second only 45 to 75 ms after VDD returns.
-
-Treat DOUT as invalid for 100 ms after VDD returns from a dip, and until the detector has started after a ramp from zero.
-
-The table gives the last DOUT edge after VDD reaches its final value, without noise, at the reset code (startup bench; rows dout_startup, dout_dip, dout_ramp_20ms and dout_ramp_1us, at most 5 s). The figures come from `signoff sim signoff/arcwake.toml startup --corner X` on commit 3fecf30, with the bench's post command of doc/notes/benches-startup-dout.md, the detector and the input pair extracted and the other blocks schematic.
+The table gives the last DOUT edge after VDD reaches its final value, without noise, at the reset code (startup bench, rows dout_startup, dout_dip, dout_ramp_20ms and dout_ramp_1us, at most 5000 ms). The figures come from `signoff sim signoff/arcwake.toml startup --corner X --schematic`, with every block schematic, because the detector's layout does not yet have its VBPC and VBNC pins.
 
 | case | tt | slow | fast |
 |---|---|---|---|
 | 100 us ramp (ms) | 0 | 0 | 0 |
-| dip to 0.3 V for 1 ms, from the settled state (ms) | 22.84 | 25.8 | 10.37 |
+| dip to 0.3 V for 1 ms, from the settled state (ms) | 4.401 | 8.209 | 0.0366 |
 | 20 ms ramp (ms) | 0 | 0 | 0 |
 | 1 us ramp (ms) | 0 | 0 | 0 |
 
