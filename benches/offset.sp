@@ -7,34 +7,30 @@ offset: comparator trip point at the reset code by a slow ramp, against the dete
 .include build/xschem/arcwake_ladder.spice
 .include build/xschem/arcwake_comp_stage.spice
 .include build/xschem/arcwake_detector.spice
+.include benches/nodesets_blocks.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vboard vboard 0 {vdd}
 
-* BIAS AND LADDER AT 10000B
-xbias vdd 0 vbp vbn arcwake_bias
-xladder vdd 0 vbn sel4 sel3 sel2 sel1 sel0 wp wn arcwake_ladder
-xsel4 sel4 0 board_sel level={vdd}
-xsel3 sel3 0 board_sel level=0
-xsel2 sel2 0 board_sel level=0
-xsel1 sel1 0 board_sel level=0
-xsel0 sel0 0 board_sel level=0
-
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(wp)={vdd-0.036} v(wn)={vdd-0.007}
+* BIAS
+xbias vdd 0 vbp vbn vbpc vbnc arcwake_bias
 xobserve vbp vobserve board_observer
 vobserve vobserve 0 {vdd}
 
 * DETECTOR WITH ITS BOARD
 * INP is the detector's own VREF, held by C_ext, as in the IP.
-xdet vdd 0 rfin vref outamp vbp vbn arcwake_detector
+xdet vdd 0 rfin vref outamp vbp vbn vbpc vbnc arcwake_detector
 xcext vref 0 board_cext
 rgen rfin 0 50
 
-* COMPARATOR
-xcomp vdd 0 vref inn wp wn vbp vbn dout arcwake_comparator
+* COMPARATOR AT 10000B
+xcomp vdd 0 vref inn sel4 sel3 sel2 sel1 sel0 vbn dout arcwake_comparator
+xsel4 sel4 0 board_sel level={vdd}
+xsel3 sel3 0 board_sel level=0
+xsel2 sel2 0 board_sel level=0
+xsel1 sel1 0 board_sel level=0
+xsel0 sel0 0 board_sel level=0
 xload dout vboard 0 board_dout
 
 * INN RAMP
