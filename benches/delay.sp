@@ -1,45 +1,48 @@
 delay: comparator switching time from saturation for an input settling to a 1.5 mV overdrive
 .include spice/arcwake_comparator.spice
 .include benches/board.spice
+.include benches/nodesets_blocks.spice
 
 * Each edge starts from 2 ms of saturation (13.5 mV beyond the threshold) and steps through an RC of
 * 200 us towards 1.5 mV beyond it on the other side. The delay runs from INN crossing the threshold
 * to DOUT crossing mid-supply. The threshold is found first by a ramp down and up at 2 mV/ms, whose
-* two trip points are averaged to cancel the comparator's lag.
+* two trip points are averaged to cancel the comparator's lag. Every level is taken from VREF.
 .param vth=0 mode=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vboard vboard 0 {vdd}
 
-* BIAS AND LADDER AT 10000B
-xbias vdd 0 vbp vbn arcwake_bias
-xladder vdd 0 vbn sel4 sel3 sel2 sel1 sel0 wp wn arcwake_ladder
+* BIAS
+xbias vdd 0 vbp vbn vbpc vbnc arcwake_bias
+xobserve vbp vobserve board_observer
+vobserve vobserve 0 {vdd}
+
+* DETECTOR WITH ITS BOARD
+* INP is the detector's own VREF, held by C_ext, as in the IP.
+xdet vdd 0 rfin vref outamp vbp vbn vbpc vbnc arcwake_detector
+xcext vref 0 board_cext
+rgen rfin 0 50
+
+* COMPARATOR AT 10000B
+xcomp vdd 0 vref inn sel4 sel3 sel2 sel1 sel0 vbn dout arcwake_comparator
 xsel4 sel4 0 board_sel level={vdd}
 xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
-
-* LADDER STARTED NEAR ITS TAPS
-* The string has false operating points (doc/notes/ladder-reset-threshold.md).
-.nodeset v(wp)={vdd-0.036} v(wn)={vdd-0.007}
-xobserve vbp vobserve board_observer
-vobserve vobserve 0 {vdd}
-
-* COMPARATOR
-xcomp vdd 0 inp inn wp wn vbp vbn dout arcwake_comparator
 xload dout vboard 0 board_dout
 
-* INPUTS
-* mode 0 ramps INN for the threshold; mode 1 steps it with 1 us edges into 200 kOhm and 1 nF.
-vinp inp 0 0.3
-vramp ramp 0 pwl(0 0.296 0.5m 0.296 6.5m 0.284 7m 0.284 13m 0.296)
-vstep step 0 pwl(0 {0.3+vth+13.5m} 1m {0.3+vth+13.5m} 1.001m {0.3+vth-1.5m}
-+ 3m {0.3+vth-1.5m} 3.001m {0.3+vth-13.5m} 5m {0.3+vth-13.5m} 5.001m {0.3+vth+1.5m})
-bsource drive 0 v = mode > 0.5 ? v(step) : v(ramp)
+* INN
+* mode 0 ramps INN from 4 mV to 18 mV below VREF and back for the threshold, mode 1 steps it
+* with 1 us edges into 200 kOhm and 1 nF. LEVEL is VREF plus the threshold, for the crossings.
+vramp ramp 0 pwl(0 -4m 0.5m -4m 7.5m -18m 8m -18m 15m -4m)
+vstep step 0 pwl(0 {vth+13.5m} 1m {vth+13.5m} 1.001m {vth-1.5m}
++ 3m {vth-1.5m} 3.001m {vth-13.5m} 5m {vth-13.5m} 5.001m {vth+1.5m})
+bsource drive 0 v = v(vref) + (mode > 0.5 ? v(step) : v(ramp))
 rsource drive inn 200k
 csource inn 0 1n
+blevel level 0 v = v(vref) + vth
 
 * CHARGE METER
 * The supply current charges 1 pF, so 1 V on QM is 1 pC. Its 1 GOhm leak (1 ms) carries the steady
@@ -52,31 +55,35 @@ rmeter qm 0 1g
 set num_threads=1
 
 * THRESHOLD
-tran 5u 13m
+tran 5u 15m
 let half = v(vdd)[0] / 2
-meas tran vdown find v(inn) when v(dout)=$&half rise=1
-meas tran vup find v(inn) when v(dout)=$&half fall=1
-let vth_mv = (vdown + vup) / 2 * 1000 - 300
-let lag_mv = (vup - vdown) / 2 * 1000
+meas tran tdown when v(dout)=$&half rise=1
+meas tran tup when v(dout)=$&half fall=1
+meas tran vdown find v(inn) at=tdown
+meas tran vref_down find v(vref) at=tdown
+meas tran vup find v(inn) at=tup
+meas tran vref_up find v(vref) at=tup
+let vth_mv = ((vdown - vref_down) + (vup - vref_up)) / 2 * 1000
+let lag_mv = ((vup - vref_up) - (vdown - vref_down)) / 2 * 1000
 let vth = vth_mv / 1000
-let vcross = 0.3 + vth
 set vth_text = "$&vth"
-set cross_text = "$&vcross"
 set half_text = "$&half"
 meas tran iref avg i(v.xobserve.vsense) from=0.1m to=0.5m
+meas tran vref_v avg v(vref) from=0.1m to=0.5m
 let i_ref_na = iref * 1e9
 print vth_mv
 print lag_mv
 print i_ref_na
+print vref_v
 
 * EDGES
 alterparam mode = 1
 alterparam vth = $vth_text
 reset
 tran 1u 7m
-meas tran tin_rise when v(inn)=$cross_text fall=1 from=1m to=3m
+meas tran tin_rise when v(inn)=v(level) fall=1 from=1m to=3m
 meas tran tout_rise when v(dout)=$half_text rise=1 from=1m to=3m
-meas tran tin_fall when v(inn)=$cross_text rise=1 from=5m to=7m
+meas tran tin_fall when v(inn)=v(level) rise=1 from=5m to=7m
 meas tran tout_fall when v(dout)=$half_text fall=1 from=5m to=7m
 let t_rise_us = (tout_rise - tin_rise) * 1e6
 let t_fall_us = (tout_fall - tin_fall) * 1e6
