@@ -5,8 +5,7 @@ trim: comparator threshold at each of the 32 codes, with its headroom
 
 * Every code period holds INN 8 mV above the expected threshold for 0.5 ms, then ramps it down
 * by 16 mV in 6.4 ms. The expected threshold moves 0.6 mV per code from -11 mV at 10000b. The
-* window is that wide because the code's step runs from 0.45 mV at slow to 0.72 mV at fast, so
-* code 0 lies 16 mV below the reset threshold at slow and 25 mV below it at fast.
+* window is that wide because code 0 trips near -16 mV at slow and near -25 mV at fast.
 .param period=6.9m hold=0.5m
 
 * SUPPLIES
