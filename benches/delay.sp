@@ -1,7 +1,9 @@
 delay: comparator switching time from saturation for an input settling to a 1.5 mV overdrive
 .include spice/arcwake_comparator.spice
 .include benches/board.spice
-.include benches/nodesets_blocks.spice
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
+.include benches/nodesets_comparator.spice
 
 * Each edge starts from 2 ms of saturation (13.5 mV beyond the threshold) and steps through an RC of
 * 200 us towards 1.5 mV beyond it on the other side. The delay runs from INN crossing the threshold

@@ -7,7 +7,9 @@ offset: comparator trip point at the reset code by a slow ramp, against the dete
 .include build/xschem/arcwake_ladder.spice
 .include build/xschem/arcwake_comp_stage.spice
 .include build/xschem/arcwake_detector.spice
-.include benches/nodesets_blocks.spice
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
+.include benches/nodesets_comparator.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

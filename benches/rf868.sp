@@ -14,8 +14,9 @@ rf868: rectified current of M1 at 868 MHz over its value at 1 MHz, 5 mV at the p
 vdd vdd 0 {vdd}
 
 * The bias cell's start-up latch has a balance point that an operating point can land on, so
-* the bias block starts at its settled nodes.
+* the bias block and the detector start at their settled nodes.
 .include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
 
 * DETECTOR AND BIAS
 * Both runs drive this one detector, each in a transient of its own on 1/80 of its carrier's

@@ -1,7 +1,9 @@
 trim: comparator threshold at each of the 32 codes, with its headroom
 .include spice/arcwake_comparator.spice
 .include benches/board.spice
-.include benches/nodesets_blocks.spice
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
+.include benches/nodesets_comparator.spice
 
 * Every code period holds INN 8 mV above the expected threshold for 0.5 ms, then ramps it down
 * by 16 mV in 6.4 ms. The expected threshold moves 0.6 mV per code from -11 mV at 10000b. The

@@ -1,5 +1,7 @@
 * model run: comparator trip points at codes 0, 16 and 31, and its response to a 5 mV step
-.include benches/nodesets_blocks.spice
+.include benches/nodesets_bias.spice
+.include benches/nodesets_detector.spice
+.include benches/nodesets_comparator.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
