@@ -5,8 +5,10 @@ supply: supply steps of 50 mV in 10 us with no carrier, whole circuit at the res
 .include benches/nodesets.spice
 .include benches/nodesets_copy.spice
 
-* The supply steps towards mid-range and back: down at tt and fast, up at slow.
-.param change=50m edge=10u first=2m second=102m
+* The supply steps towards mid-range and back: down at tt and fast, up at slow. 50 ms between the
+* steps holds the whole swing of OUTAMP - VREF, which peaks within 1 ms of a step and then decays
+* with about 30 ms; 0.12 mV of 0.52 mV is left at tt when the supply steps back.
+.param change=50m edge=10u first=2m second=52m
 .param direction={vdd < 1.19 ? 1 : -1}
 
 * SUPPLIES
@@ -142,7 +144,7 @@ alter @vgen[acmag] = 0
 
 * STEPS
 option method=gear
-tran 2u 202m 0 10u
+tran 2u 102m 0 10u
 let vsg_vbp = v(vdd) - v(xafe.vbp)
 let threshold = v(xthreshold.offset) + v(servo)
 let difference = v(xafe.outamp) - v(vref)

@@ -41,7 +41,8 @@ class TableError(Exception):
 
 
 def load_rows(config):
-    """{figure: (min, max)} of the [[spec]] rows of a configuration and the files it includes."""
+    """{figure: [(corners, min, max)]} of the [[spec]] rows of a configuration and the files it
+    includes; corners is None for a row that holds at every corner."""
     try:
         data = tomllib.loads(Path(config).read_text())
     except (OSError, ValueError) as error:
@@ -49,11 +50,20 @@ def load_rows(config):
     rows = {}
     includes = data.get("include", [])
     for path in [includes] if isinstance(includes, str) else includes:
-        rows |= load_rows(path)
+        for figure, found in load_rows(path).items():
+            rows.setdefault(figure, []).extend(found)
     for row in data.get("spec", []):
         if not row.get("stretch") and not row.get("statistic"):
-            rows.setdefault(row["figure"], (row.get("min"), row.get("max")))
+            rows.setdefault(row["figure"], []).append((row.get("corners"), row.get("min"), row.get("max")))
     return rows
+
+
+def limits_at(rows, figure, corner):
+    """(min, max) of the first row on figure that holds at corner; (None, None) if none does."""
+    for corners, low, high in rows.get(figure, []):
+        if corners is None or corner in corners:
+            return low, high
+    return None, None
 
 
 def limit_text(limits):
@@ -104,8 +114,11 @@ def table(records, tempco, corners, rows):
     head = "| figure | unit | row | " + " | ".join(f"{corner} without | {corner} with | change" for corner in corners) + " |"
     lines = [head, "|---|---|---|" + "---|---|---|" * len(corners)]
     for bench, figure, label, unit, digits in FIGURES:
-        limits = rows.get(f"{bench}.{figure}", (None, None))
-        cells = [limit_text(limits)]
+        limits = {corner: limits_at(rows, f"{bench}.{figure}", corner) for corner in corners}
+        if len(set(limits.values())) == 1:
+            cells = [limit_text(limits[corners[0]])]
+        else:
+            cells = ["; ".join(f"{corner} {limit_text(limits[corner])}" for corner in corners)]
         for corner in corners:
             pair = []
             for variant in ("no_tempco", "tempco"):
@@ -115,7 +128,7 @@ def table(records, tempco, corners, rows):
             percent = 100 * (pair[1] / pair[0] - 1) if pair[0] else math.nan
             change = "" if math.isnan(percent) else "0.0%" if abs(percent) < 0.05 else f"{percent:+.1f}%"
             # A figure outside its row's limit is bold (the row's own unit is the bench's).
-            cells += [f"**{shown(value, digits)}**" if outside(value / SCALES.get((bench, figure), 1), limits) else shown(value, digits)
+            cells += [f"**{shown(value, digits)}**" if outside(value / SCALES.get((bench, figure), 1), limits[corner]) else shown(value, digits)
                       for value in pair] + [change]
         lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
     factors = []

@@ -50,7 +50,8 @@ class Table(unittest.TestCase):
             records(folder)
             done = run(folder)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertIn("| reference current, loop bench | nA | 1.2 to 3 | 2.80 | **3.08** | +10.0% |", done.stdout)
+        # slow's band of the reference-current rows is 1.2 to 1.9 nA
+        self.assertIn("| reference current, loop bench | nA | 1.2 to 1.9 | **2.80** | **3.08** | +10.0% |", done.stdout)
         self.assertIn("x1.0672 at slow (0 C)", done.stdout)
 
     def test_writes_between_the_markers(self):
@@ -83,3 +84,24 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CornerRows(unittest.TestCase):
+    """A row that names its corners gives the limit at those corners only."""
+
+    def test_band_of_each_corner(self):
+        sys.path.insert(0, str(SCRIPT.parent))
+        try:
+            import tempco_table
+        finally:
+            sys.path.pop(0)
+        with tempfile.TemporaryDirectory() as folder:
+            config = Path(folder) / "rows.toml"
+            config.write_text('[[spec]]\nname = "a_slow"\nfigure = "b.f"\nmin = 1\nmax = 2\ncorners = ["slow"]\n\n'
+                              '[[spec]]\nname = "a_fast"\nfigure = "b.f"\nmin = 3\nmax = 4\ncorners = ["fast"]\n\n'
+                              '[[spec]]\nname = "c"\nfigure = "b.g"\nmax = 5\n')
+            rows = tempco_table.load_rows(config)
+        self.assertEqual(tempco_table.limits_at(rows, "b.f", "slow"), (1, 2))
+        self.assertEqual(tempco_table.limits_at(rows, "b.f", "fast"), (3, 4))
+        self.assertEqual(tempco_table.limits_at(rows, "b.f", "tt"), (None, None))
+        self.assertEqual(tempco_table.limits_at(rows, "b.g", "tt"), (None, 5))

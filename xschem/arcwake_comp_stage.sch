@@ -128,13 +128,13 @@ C {lab_pin.sym} -420 450 0 0 {name=l66 sig_type=std_logic lab=Z}
 C {lab_pin.sym} -380 480 0 1 {name=l67 sig_type=std_logic lab=A}
 C {lab_pin.sym} -380 450 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {bypass} -340 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 650 0 0 {name=MOI L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 650 0 0 {name=MOI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 620 0 1 {name=l69 sig_type=std_logic lab=A}
 C {lab_pin.sym} -620 650 0 0 {name=l70 sig_type=std_logic lab=X}
 C {lab_pin.sym} -580 680 0 1 {name=l71 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -580 650 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {MOI, MNI: L 4, off at the fast corner with X 30 mV from a rail} -540 630 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 850 0 0 {name=MNI L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MOI, MNI: L 2, off at the fast corner with X 30 mV from a rail, and a light load on X} -540 630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 850 0 0 {name=MNI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 820 0 1 {name=l73 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -620 850 0 0 {name=l74 sig_type=std_logic lab=X}
 C {lab_pin.sym} -580 880 0 1 {name=l75 sig_type=std_logic lab=B}
