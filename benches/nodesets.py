@@ -75,9 +75,9 @@ def expression(middle, value, slope, curvature):
 
 
 def instances(paths):
-    """Subcircuit of every instance, by cell: {cell: {instance: subcircuit}}, all lower case.
-    Instances outside a .subckt belong to the top level, under the name ''."""
-    cells = {}
+    """Subcircuit of every instance and every net, by cell: {cell: {instance: subcircuit}} and
+    {cell: {net}}, all lower case. What lies outside a .subckt belongs to the top level, ''."""
+    cells, nets = {}, {}
     for path in paths:
         lines = []
         for line in Path(path).read_text().splitlines():
@@ -88,32 +88,34 @@ def instances(paths):
         cell = ""
         for line in lines:
             fields = line.lower().split()
-            if not fields:
+            if not fields or fields[0].startswith("*"):
                 continue
             if fields[0] == ".subckt" and len(fields) > 1:
                 cell = fields[1]
                 cells.setdefault(cell, {})
+                nets.setdefault(cell, set()).update(field for field in fields[2:] if "=" not in field)
             elif fields[0] == ".ends":
                 cell = ""
-            elif fields[0].startswith("x"):
+            elif not fields[0].startswith("."):
                 names = [field for field in fields[1:] if "=" not in field]
-                if names:
+                nets.setdefault(cell, set()).update(names)
+                if fields[0].startswith("x") and names:
                     cells.setdefault(cell, {})[fields[0]] = names[-1]
-    return cells
+    return cells, nets
 
 
-def known(name, cells):
-    """Whether every instance on the node's path is a subcircuit of the project. Nodes inside the
-    kit's devices, or under a cell not read, are left out, because ngspice stops on a .nodeset
-    with a parameter expression on a node that a deck lacks, and an extracted cell has none of
-    them."""
+def known(name, cells, nets):
+    """Whether every instance on the node's path is a subcircuit of the project and the node is a
+    net of the schematic. Nodes inside the kit's devices, under a cell not read, or made by an
+    extraction (the joints of R_fb's segments) are left out, because ngspice stops on a .nodeset
+    with a parameter expression on a node that a deck lacks."""
     cell = ""
     for instance in name.split(".")[:-1]:
         subcircuit = cells.get(cell, {}).get(instance)
         if subcircuit is None or subcircuit not in cells:
             return False
         cell = subcircuit
-    return True
+    return name.split(".")[-1] in nets.get(cell, set())
 
 
 FILES = ("nodesets.spice", "nodesets_copy.spice", "nodesets_bias.spice", "nodesets_detector.spice",
@@ -124,12 +126,12 @@ BLOCKS = {"xbias.": 2, "xdet.": 3, "xcomp.": 4}
 LINES = {"vbp": 2, "vbn": 2, "vbpc": 2, "vbnc": 2, "outamp": 3}
 
 
-def groups(names, cells):
+def groups(names, cells, nets):
     """(source, target) pairs for each file: the whole circuit under the deck's xafe, a comparator
     copy as xthreshold.xcomp, and each block as a top-level instance with the lines it drives."""
     pairs = [[] for _ in FILES]
     for name in sorted(names):
-        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")) or not known(name, cells):
+        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")) or not known(name, cells, nets):
             continue
         pairs[0].append((name, name))
         inner = name[len("xafe."):] if name.startswith("xafe.") else None
@@ -145,13 +147,13 @@ def groups(names, cells):
     return pairs
 
 
-def write(runs, cells, folder):
+def write(runs, cells, nets, folder):
     """One file for each group, so that a deck includes only nodes that it has."""
     nodes = set.intersection(*(set(run) for run in runs))
     missing = set.union(*(set(run) for run in runs)) - nodes
     if missing:
         raise RawError(f"nodes missing from some runs: {', '.join(sorted(missing))}")
-    for name, title, pairs in zip(FILES, TITLES, groups(nodes, cells)):
+    for name, title, pairs in zip(FILES, TITLES, groups(nodes, cells, nets)):
         lines = [HEADER, f"* Settled nodes of the {title}, as quadratics in the parameter vdd."]
         entries = []
         for source, target in pairs:
@@ -171,7 +173,7 @@ def main():
                         help="the operating_point deck and the netlists of every cell that it holds")
     arguments = parser.parse_args()
     try:
-        count = write([read_raw(path) for path in arguments.rawfiles], instances(arguments.netlists), arguments.folder)
+        count = write([read_raw(path) for path in arguments.rawfiles], *instances(arguments.netlists), arguments.folder)
     except RawError as error:
         print(f"nodesets: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,7 @@ def rawfile(folder, name, values, points=2):
 def run(vdd, scale):
     return {"vdd": vdd, "vref": 0.2 * scale, "xafe.vbp": 0.9 * scale, "xafe.xcomp.dp": 0.6 * scale,
             "xafe.xcomp.xstage.z": vdd, "xafe.xdet.x": 0.5, "xafe.xdet.xrfb1.t1": 0.4,
+            "xafe.xdet.net_1_2": 0.3,
             "xsel.node": 1.0, "v1#branch": 1e-9}
 
 
@@ -49,22 +50,32 @@ xcomp VDD VSS VREF OUTAMP VBN DOUT arcwake_comparator
 .ends
 .subckt arcwake_detector VDD VSS RFIN VREF OUTAMP VBP VBN
 XRFB1 VREF FB1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=200 mult=1 m=1
+XM1 X VREF RFIN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1
 .ends
 .subckt arcwake_comparator VDD VSS INP INN VBN OUT
 xstage VDD VSS DP DN VBN OUT arcwake_comp_stage
 .ends
 .subckt arcwake_comp_stage VDD VSS DP DN VBN OUT
+XMBN Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
 .ends
 .subckt arcwake_bias VDD VSS VBP VBN
 .ends
 """
 
 
-def cells():
+def read_netlist():
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder, "deck.sp")
         path.write_text(NETLIST)
         return nodesets.instances([path])
+
+
+def cells():
+    return read_netlist()[0]
+
+
+def nets():
+    return read_netlist()[1]
 
 
 class ReadRaw(unittest.TestCase):
@@ -122,7 +133,7 @@ class Fit(unittest.TestCase):
 
 class Groups(unittest.TestCase):
     def test_copy_leaves_out_the_latch_and_blocks_drop_the_prefix(self):
-        whole, copy, bias, detector, comparator = nodesets.groups(run(1.2, 1.0), cells())
+        whole, copy, bias, detector, comparator = nodesets.groups(run(1.2, 1.0), cells(), nets())
         self.assertIn(("xafe.xcomp.dp", "xafe.xcomp.dp"), whole)
         self.assertIn(("vref", "vref"), whole)
         self.assertNotIn("xsel.node", [target for _, target in whole])
@@ -132,15 +143,20 @@ class Groups(unittest.TestCase):
         self.assertIn(("xafe.xcomp.xstage.z", "xcomp.xstage.z"), comparator)
 
     def test_nodes_inside_kit_devices_are_left_out(self):
-        names = [target for group in nodesets.groups(run(1.2, 1.0), cells()) for _, target in group]
+        names = [target for group in nodesets.groups(run(1.2, 1.0), cells(), nets()) for _, target in group]
         self.assertFalse([name for name in names if "xrfb1" in name])
 
     def test_instances_read_continued_lines(self):
         self.assertEqual(cells()["arcwake_afe"]["xdet"], "arcwake_detector")
         self.assertEqual(cells()[""]["xafe"], "arcwake_afe")
-        self.assertFalse(nodesets.known("xafe.xdet.xrfb1.t1", cells()))
-        self.assertTrue(nodesets.known("xafe.xcomp.xstage.z", cells()))
-        self.assertFalse(nodesets.known("xsel.node", cells()))
+        self.assertFalse(nodesets.known("xafe.xdet.xrfb1.t1", cells(), nets()))
+        self.assertTrue(nodesets.known("xafe.xcomp.xstage.z", cells(), nets()))
+        self.assertFalse(nodesets.known("xsel.node", cells(), nets()))
+
+    def test_nodes_of_an_extraction_are_left_out(self):
+        names = [target for group in nodesets.groups(run(1.2, 1.0), cells(), nets()) for _, target in group]
+        self.assertIn("xafe.xdet.x", names)
+        self.assertFalse([name for name in names if "net_1_2" in name])
 
 
 class Script(unittest.TestCase):

@@ -85,17 +85,17 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | cell | source | contents |
 |---|---|---|
-| arcwake_bias | xschem/arcwake_bias.sch | beta multiplier, K = 8, 2 nA a branch, latched start-up, 12 pF filter from VBP to VDD |
-| arcwake_detector | xschem/arcwake_detector.sch, layout/arcwake_detector.tcl | M1 and M2 (nfet_01v8_lvt), I_det 4 nA, I_fol 3 nA, R_fb 52 MOhm, C_o and RF bypass MIMs |
+| arcwake_bias | xschem/arcwake_bias.sch | beta multiplier, K = 8, 2 nA a branch, cascoded core with lvt units on VBP, cascode lines VBPC and VBNC, latched start-up, 18 pF filter from VBP to VDD |
+| arcwake_detector | xschem/arcwake_detector.sch, layout/arcwake_detector.tcl | M1 and M2 (nfet_01v8_lvt), I_det 4 nA under one cascode (MCAS on VBPC), I_fol 3 nA with M2's drain cascoded (MFC on VBNC), R_fb 52 MOhm, C_o and RF bypass MIMs |
 | arcwake_comp_pair | xschem/arcwake_comp_pair.sch, layout/arcwake_comp_pair.tcl | pfet_01v8 input pair, 100 um^2 a side, two n-wells a side in A B B A, with a dummy at each end |
-| arcwake_comp_stage | xschem/arcwake_comp_stage.sch | tail, cascodes, clamped NMOS load, second stage on a local copy of VBP, starved stage, DOUT buffer |
-| arcwake_ladder | xschem/arcwake_ladder.sch | 32 res_xhigh_po units fed with 2 nA, five-level PMOS tree for WP, WN at tap 29 |
-| arcwake_comparator | spice/arcwake_comparator.spice | pair and stage |
+| arcwake_comp_stage | xschem/arcwake_comp_stage.sch | tail source, cascodes, clamped NMOS load, second stage, starved stage and DOUT buffer, all on the stage's own gate line VBPS made from VBN |
+| arcwake_ladder | xschem/arcwake_ladder.sch | res_xhigh_po string in the comparator's tail (33 tap units over a foot of 16 units' length), five-level PMOS tree for WP, WN one unit above tap 31 |
+| arcwake_comparator | spice/arcwake_comparator.spice | pair, ladder and stage |
 | arcwake_afe | spice/arcwake_afe.spice | the four blocks |
 | arcwake_trim | rtl/arcwake_trim.sv | five flip-flops loaded on TRIM_LD, reset to 10000b (doc/trim-register.md) |
 | arcwake_model | rtl/arcwake_model.sv | real-number model of arcwake_afe for Icarus Verilog (doc/model.md) |
 
-Every current is a whole number of unit devices on VBP (pfet_01v8, W 1, L 16) or VBN (nfet_01v8, W 1, L 16), each carrying 0.5 nA at tt. doc/comparator.md describes the comparator and the ladder, and doc/notes/ holds a short note on each design failure met so far.
+Every current is a whole number of unit devices (W 1, L 16) on VBP, VBPS or VBN, each carrying 0.5 nA at tt. The units on VBP are pfet_01v8_lvt, so that the cascodes on VBPC fit under them at slow. doc/comparator.md describes the comparator and the ladder, and doc/notes/ holds a short note on each design failure met so far.
 
 ## Benches
 
@@ -105,8 +105,7 @@ ngspice's devices are silent in transient, so the noise of the detector enters t
 
 Three simulator settings matter:
 - The transient benches with a carrier use Gear integration with a 200 ns step limit. The trapezoidal rule rings on the stiff RF pin and reads the rectified step 4% high even at 50 ns, while Gear moves it by 0.2% between 200 ns and 50 ns (doc/notes/benches-integration.md).
-- The bias block's start-up latch has an unstable balance point that an operating point can land on, so the whole-circuit decks start it released with a .nodeset, and every bench that starts from an operating point bounds the reference current it runs on.
-- The ladder's res_xhigh_po string has false operating points, so every deck that holds it seeds WP and WN near their taps (doc/notes/ladder-reset-threshold.md).
+- The bias block's start-up latch has an unstable balance point that an operating point can land on, and the ladder's res_xhigh_po string has false operating points (doc/notes/ladder-reset-threshold.md). Every deck that starts from an operating point therefore includes .nodeset files with the settled nodes of the blocks that it holds, and bounds the reference current that it runs on. `make nodesets` writes them (benches/nodesets*.spice) from operating points at the three corners, each node as a quadratic in the supply. A deck includes only the files whose nodes it has all of, because ngspice stops at a .nodeset on a missing node whose value is an expression (doc/notes/benches-nodeset-missing-node.md).
 
 The Python measurements (benches/packet.py, settling.py, dout_watch.py, rf868.py and wakeups.py) have their own tests in tests/, which `make check` runs first.
 

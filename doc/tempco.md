@@ -55,4 +55,4 @@ Figures of commit 5277be1; res_xhigh_po body scaled x1.0672 at slow (0 C), x0.90
 
 ## Rerunning
 
-`make tempco` builds the netlists, writes the copies, runs the sixteen simulations into build/records (tempco.BENCH.CORNER and no_tempco.BENCH.CORNER, two at a time, about four minutes) and prints the table. `python3 doc/tempco_table.py --records build/records --tempco build/tempco --doc doc/tempco.md` rewrites the table above. It names the run from build/records/tempco.run and fails if any figure is missing. The generator scales every res_xhigh_po line of every cell netlist, so a changed circuit needs only a new run.
+`make tempco` builds the netlists, writes the copies, runs the sixteen simulations into build/records (tempco.BENCH.CORNER and no_tempco.BENCH.CORNER, two at a time, under two minutes on two cores) and prints the table. `python3 doc/tempco_table.py --records build/records --tempco build/tempco --doc doc/tempco.md` rewrites the table above. It names the run from build/records/tempco.run and fails if any figure is missing. The generator scales every res_xhigh_po line of every cell netlist, so a changed circuit needs only a new run.

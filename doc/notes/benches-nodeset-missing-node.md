@@ -8,4 +8,4 @@ ngspice skips a .nodeset entry on a node that the circuit does not have, with a 
 
 ## Fix
 
-benches/nodesets.py writes one file for each block and its lines, besides the whole circuit's: nodesets_bias.spice (the bias block as xbias, with VBP, VBN, VBPC and VBNC), nodesets_detector.spice (the detector as xdet, with OUTAMP), nodesets_comparator.spice (the comparator as xcomp) and nodesets_copy.spice (the noise bench's board copy). It also drops any node that lies inside a kit device or a subcircuit that the project does not define. A deck includes only the files whose nodes it has all of: the bias bench the bias file, the rf868 and loop benches the bias and detector files, and the offset, trim and delay benches and the model's threshold run all three block files. tests/test_nodesets.py checks the split.
+benches/nodesets.py writes one file for each block and its lines, besides the whole circuit's: nodesets_bias.spice (the bias block as xbias, with VBP, VBN, VBPC and VBNC), nodesets_detector.spice (the detector as xdet, with OUTAMP), nodesets_comparator.spice (the comparator as xcomp) and nodesets_copy.spice (the noise bench's board copy). It also drops any node that lies inside a kit device or a subcircuit that the project does not define, and any node that the schematic lacks, such as the joints of R_fb's segments in the extracted detector, so that a deck on the schematic can include the same files. A deck includes only the files whose nodes it has all of: the bias bench the bias file, the rf868 and loop benches the bias and detector files, and the offset, trim and delay benches and the model's threshold run all three block files. tests/test_nodesets.py checks the split.
