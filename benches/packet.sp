@@ -13,16 +13,18 @@ vshift shift 0 dc 0 pwl(0 0 1 0)
 vboard vboard 0 {vdd}
 
 * IP AT THE RESET CODE
+* The trim register's outputs follow the IP's supply.
 xafe vdd 0 rfin vref dout sel4 sel3 sel2 sel1 sel0 arcwake_afe
-xsel4 sel4 0 board_sel level={vdd}
+rsel4 vdd sel4 1k
 xsel3 sel3 0 board_sel level=0
 xsel2 sel2 0 board_sel level=0
 xsel1 sel1 0 board_sel level=0
 xsel0 sel0 0 board_sel level=0
 
 * REFERENCE OBSERVER
-xobserve xafe.vbp vobserve board_observer
-vobserve vobserve 0 {vdd}
+* Its supply steps with the IP's, because a fixed one would hold its gate capacitance against
+* VBP through a step.
+xobserve xafe.vbp vdd board_observer
 
 * BOARD
 xcext vref 0 board_cext

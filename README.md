@@ -67,6 +67,8 @@ X, CAS, FD and FB1 to FB3 are labelled in the detector's top cell as well as eve
 | `make flow` | takes the trim register through the kit's OpenROAD flow into build/flow and prints its slack and violations |
 | `make model-records` | runs the long records on the real-number model, outside CI (doc/model-records.md) |
 | `make curves` | runs the step bench over the carrier amplitude at the three corners, outside CI |
+| `make tempco` | runs the idle, bias, loop and delay benches at slow and fast with and without res_xhigh_po's temperature coefficient, outside CI (doc/tempco.md) |
+| `make nodesets` | runs the whole circuit's operating point at the three corners and writes benches/nodesets*.spice from it |
 | `make plots` | installs matplotlib in build/venv and draws the datasheet's curves into doc/img from a signoff run (RUNS=folder) |
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with xschem, ngspice, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `make check` ends with signoff's verdict for each configuration. Only SIGNOFF PASS is signed off. A row that is missed or a part not yet built ends a run SIGNOFF OPEN and must stand in signoff/pending, which CI prints. Two items of the plan that no row judges stand there now: the bias block's own 2 ms start-up target and the plan's 2 to 3 s window for R_fb C_ext. `.ci/run` is what CI calls.
@@ -89,7 +91,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | arcwake_detector | xschem/arcwake_detector.sch, layout/arcwake_detector.tcl | M1 and M2 (nfet_01v8_lvt), I_det 4 nA under one cascode (MCAS on VBPC), I_fol 3 nA with M2's drain cascoded (MFC on VBNC), R_fb 52 MOhm, C_o and RF bypass MIMs |
 | arcwake_comp_pair | xschem/arcwake_comp_pair.sch, layout/arcwake_comp_pair.tcl | pfet_01v8 input pair, 100 um^2 a side, two n-wells a side in A B B A, with a dummy at each end |
 | arcwake_comp_stage | xschem/arcwake_comp_stage.sch | tail source, cascodes, clamped NMOS load, second stage, starved stage and DOUT buffer, all on the stage's own gate line VBPS made from VBN |
-| arcwake_ladder | xschem/arcwake_ladder.sch | res_xhigh_po string in the comparator's tail (33 tap units over a foot of 16 units' length), five-level PMOS tree for WP, WN one unit above tap 31 |
+| arcwake_ladder | xschem/arcwake_ladder.sch | res_xhigh_po string in the comparator's tail (33 tap units over a foot of 16 units' length), five-level PMOS tree for WP, WN on tap 31 |
 | arcwake_comparator | spice/arcwake_comparator.spice | pair, ladder and stage |
 | arcwake_afe | spice/arcwake_afe.spice | the four blocks |
 | arcwake_trim | rtl/arcwake_trim.sv | five flip-flops loaded on TRIM_LD, reset to 10000b (doc/trim-register.md) |
@@ -115,7 +117,7 @@ Every internal net of the schematic leaf cells (bias, comparator stage, ladder) 
 
 ## Known limits
 
-- ngspice drops res_xhigh_po's temperature coefficient, so the reference current grows 1.38 times from tt to fast instead of 1.53 times. The fast-corner idle current is therefore also given with the coefficient completed by hand.
+- ngspice drops res_xhigh_po's temperature coefficient. `make tempco` reruns the idle, bias, loop and delay benches at slow and fast on netlist copies whose resistor lengths carry it (doc/tempco.md). With it, on the schematic, the fast reference current is 3.08 nA and the idle current 24.0 nA, and the slow comparator delay is 145.3 us against 150 us.
 - A leakage I_leak from VREF to VSS moves the threshold by I_leak R_fb, so C_ext must keep its insulation. The board part has 3.7 GOhm at 70 C, 37 pA at the fast corner's VREF of 0.137 V, which moves the threshold by 1.6 mV with R_fb at 44 MOhm, and the fast-corner packet bench receives every bit with it. C_ext must therefore keep at least 3.7 GOhm at 70 C. A leakier part has not been simulated.
 - The kit's res_xhigh_po body makes no noise in .noise, so the noise bench adds the thermal noise of R_fb and of the reference resistor back through copies (doc/notes/detector-rfb-noise.md). In weak inversion the kit's pfet_01v8 reads 0.4 to 0.5 of 2qI in .noise and its nfet_01v8 about 1.6 times (doc/notes/bias-noise.md).
 - The sensitivity and the false wake-up rate are estimates from .noise, not bit-error or event measurements. The counted check at a code near 200 crossings a second found 0.32 to 0.70 of the estimate, so the estimate is an upper bound there.

@@ -18,9 +18,9 @@ arcwake_comp_stage contains the rest:
 - a current-starved stage (one unit source, one unit sink, 0.5 nA) whose limiting devices are bypassed once the buffer has switched, so its output snaps through the buffer's threshold. Its input devices are L 2, which keeps them off with X 30 mV from a rail at fast and halves the gate charge that X moves on an edge (notes/comparator-delay-slow.md),
 - a buffer of two inverters that drives DOUT.
 
-arcwake_ladder is a string of res_xhigh_po units (W 0.35, L 86, 0.63 MOhm each) carrying the 3 nA tail current from TOP down to TAIL. Thirty-three units hold the taps, 1.9 mV apart, and a foot of sixteen units' length (one device, L 1376) keeps every tap 25 mV or more above TAIL, where the body effect is still near linear. Each res_xhigh_po instance costs the simulator several transistors' time, so the foot, which needs no taps, is a single device. A five-level tree of PMOS pass devices puts tap SEL on WP (tap 0 is the lowest), and WN is fixed one unit above tap 31. Each select line has its own inverter for its complement. The ladder's resistors are the reference resistor's type and its current is a reference current, so the step follows n V_T ln K and not the resistor corner.
+arcwake_ladder is a string of res_xhigh_po units (W 0.35, L 86, 0.63 MOhm each) carrying the 3 nA tail current from TOP down to TAIL. Thirty-three units hold the taps, 1.9 mV apart, and a foot of sixteen units' length (one device, L 1376) keeps every tap 25 mV or more above TAIL, where the body effect is still near linear. Each res_xhigh_po instance costs the simulator several transistors' time, so the foot, which needs no taps, is a single device. A five-level tree of PMOS pass devices puts tap SEL on WP (tap 0 is the lowest), and WN is tap 31, one unit below TOP. Each select line has its own inverter for its complement. The ladder's resistors are the reference resistor's type and its current is a reference current, so the step follows n V_T ln K and not the resistor corner.
 
-At the reset code 10000b WP sits on tap 16, which with the pair's own systematic offset puts the threshold about 10 mV below INP at tt (Results). That distance is set by the detector's noise, not by the smallest step (false-wakeups.md, notes/ladder-reset-threshold.md). Code 31 puts WP one unit below WN, at the top of the trim range (Results).
+At the reset code 10000b WP sits on tap 16, which with the pair's own systematic offset puts the threshold about 10 mV below INP at tt (Results). That distance is set by the detector's noise, not by the smallest step (false-wakeups.md, notes/ladder-reset-threshold.md). Code 31 puts WP on WN, at the top of the trim range (Results).
 
 ## Ports
 
