@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import math
 import sys
 from pathlib import Path
@@ -126,12 +127,18 @@ BLOCKS = {"xbias.": 2, "xdet.": 3, "xcomp.": 4}
 LINES = {"vbp": 2, "vbn": 2, "vbpc": 2, "vbnc": 2, "outamp": 3}
 
 
+CODE_NODES = re.compile(r"(^|\.)xcomp\.(wp|xladder\.(a\d+_\d+|sel\d_b))$")
+
+
 def groups(names, cells, nets):
     """(source, target) pairs for each file: the whole circuit under the deck's xafe, a comparator
     copy as xthreshold.xcomp, and each block as a top-level instance with the lines it drives."""
     pairs = [[] for _ in FILES]
     for name in sorted(names):
-        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")) or not known(name, cells, nets):
+        # WP and the tree's inner nodes follow the code, so a seed at the reset code would start
+        # Newton's method far from the solution at any other code.
+        if "#" in name or not (name.startswith("xafe.") or name in ("vref", "dout")) or not known(name, cells, nets) \
+                or CODE_NODES.search(name):
             continue
         pairs[0].append((name, name))
         inner = name[len("xafe."):] if name.startswith("xafe.") else None

@@ -75,10 +75,6 @@ vforced forced 0 {forced_code}
 .control
 set num_threads=1
 
-* A new code moves the operating point far enough that Newton can need more than ngspice's 100
-* iterations, and the fallback through source stepping lands on the bias block's dead state.
-option itl1=1000
-
 * R_fb from a 100 pA test current into VREF
 op
 let offset_rest = v(vref) - v(xafe.outamp)

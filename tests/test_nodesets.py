@@ -35,7 +35,8 @@ def rawfile(folder, name, values, points=2):
 def run(vdd, scale):
     return {"vdd": vdd, "vref": 0.2 * scale, "xafe.vbp": 0.9 * scale, "xafe.xcomp.dp": 0.6 * scale,
             "xafe.xcomp.xstage.z": vdd, "xafe.xdet.x": 0.5, "xafe.xdet.xrfb1.t1": 0.4,
-            "xafe.xdet.net_1_2": 0.3,
+            "xafe.xdet.net_1_2": 0.3, "xafe.xcomp.wp": 0.8, "xafe.xcomp.xladder.a0_3": 0.8,
+            "xafe.xcomp.xladder.sel2_b": 1.2, "xafe.xcomp.xladder.t3": 0.78,
             "xsel.node": 1.0, "v1#branch": 1e-9}
 
 
@@ -54,6 +55,11 @@ XM1 X VREF RFIN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1
 .ends
 .subckt arcwake_comparator VDD VSS INP INN VBN OUT
 xstage VDD VSS DP DN VBN OUT arcwake_comp_stage
+xladder VDD VSS WP arcwake_ladder
+.ends
+.subckt arcwake_ladder VDD VSS WP
+XRU1 T3 T4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XML A0_3 SEL2_B T3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 .ends
 .subckt arcwake_comp_stage VDD VSS DP DN VBN OUT
 XMBN Z Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1
@@ -137,7 +143,7 @@ class Groups(unittest.TestCase):
         self.assertIn(("xafe.xcomp.dp", "xafe.xcomp.dp"), whole)
         self.assertIn(("vref", "vref"), whole)
         self.assertNotIn("xsel.node", [target for _, target in whole])
-        self.assertEqual(copy, [("xafe.xcomp.dp", "xthreshold.xcomp.dp")])
+        self.assertEqual(copy, [("xafe.xcomp.dp", "xthreshold.xcomp.dp"), ("xafe.xcomp.xladder.t3", "xthreshold.xcomp.xladder.t3")])
         self.assertEqual(bias, [("xafe.vbp", "vbp")])
         self.assertEqual(detector, [("xafe.xdet.x", "xdet.x")])
         self.assertIn(("xafe.xcomp.xstage.z", "xcomp.xstage.z"), comparator)
@@ -152,6 +158,11 @@ class Groups(unittest.TestCase):
         self.assertFalse(nodesets.known("xafe.xdet.xrfb1.t1", cells(), nets()))
         self.assertTrue(nodesets.known("xafe.xcomp.xstage.z", cells(), nets()))
         self.assertFalse(nodesets.known("xsel.node", cells(), nets()))
+
+    def test_nodes_that_follow_the_code_are_left_out(self):
+        names = [target for group in nodesets.groups(run(1.2, 1.0), cells(), nets()) for _, target in group]
+        self.assertIn("xafe.xcomp.xladder.t3", names)
+        self.assertFalse([name for name in names if name.endswith(("xcomp.wp", "a0_3", "sel2_b"))])
 
     def test_nodes_of_an_extraction_are_left_out(self):
         names = [target for group in nodesets.groups(run(1.2, 1.0), cells(), nets()) for _, target in group]

@@ -6,8 +6,8 @@ At slow the comparator copy read +6.07 mV at code 31, the counted run started wi
 
 ## Cause
 
-Moving from code 16 to code 31 changes every select line at once. Newton's method from the previous solution did not converge within ngspice's default 100 iterations, gmin stepping failed, and source stepping, which ramps every source up from zero, ended on the bias block's dead state. A copy of the deck with `option itl1=2000` reached the settled state at codes 31, 30 and 29 with no fallback.
+Moving from code 16 to code 31 changes every select line at once. The nodesets held WP and the tree's inner nodes at their reset-code values, which is a poor start for any other code. Newton's method did not converge, gmin stepping failed, and source stepping, which ramps every source up from zero, ended on the bias block's dead state. Raising ngspice's iteration limit (itl1 = 1000) did not help at slow, where Newton then overflowed in the resistors' behavioural expressions.
 
 ## Fix
 
-The noise bench sets `option itl1=1000`. The logs of each run still show whether a fallback happened.
+benches/nodesets.py leaves out WP and the tree's inner nodes and keeps the string's taps, which do not depend on the code. A copy of the slow deck then reached the settled state at codes 16, 31 and 30 with no fallback. Decks that start at another code (trim, the model's threshold run) still seed WP at that code themselves.
