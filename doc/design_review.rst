@@ -219,5 +219,5 @@ Review of the changed plan
    * - R5-5
      - CI could not absorb the new benches within 120 minutes on a 2-core machine.
      - high
-     - The rf868 bench runs one detector with its two carriers in transients of their own, the supply steps share the packet bench's .noise in one more transient, and the long records stay make targets. The README gives each bench's share of the core-minutes.
+     - The rf868 bench runs one detector with its two carriers in transients of their own, the supply steps share the packet bench's .noise in one more transient, the supply bench steps 50 ms apart, the ladder's untapped foot is one device, and the long records stay make targets. The README gives each bench's share of the core-minutes and the run's wall time, which is still over the 25 minutes on 8 cores.
      - CI time on a clean clone, in the README

@@ -15,30 +15,18 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-All figures below come from the CI run of commit b0a2d57: `.ci/run` on a clean clone, which ran `make check`, that is the measurement tests and `signoff run` on each configuration in signoff/, at the three corners. In every bench the detector and the comparator input pair are their extracted layouts (capacitance only), and the bias block, the comparator stage and the ladder are schematic with estimated wire loads. All three configurations, signoff/arcwake.toml, signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml, ended SIGNOFF PASS, with the three planted faults of the whole circuit caught. doc/datasheet.md holds every row of that run at every corner with its source.
+The figures below come from the CI run of commit ecb13e1: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF FAIL, with 84 of 87 rows met and the three planted faults caught. The three rows missed are now listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), wakeup_check_code (83 a second at tt against 100 to 300) and wakeup_count (0.10 at slow and 2.09 at fast against 0.2 to 2). doc/datasheet.md holds every row of that run at every corner with its source.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current, no input, trim register included (idle) | at most 40 nA | 16.6 nA | 12.8 nA | 23.2 nA |
-| rectified step, 5 mV at 1 MHz (step) | at least 3 mV | 13.3 mV | 15.8 mV | 10.7 mV |
-| 868 MHz over 1 MHz rectified current, extracted detector (rf868) | at least 0.7 | 1.017 | 1.017 | 1.017 |
-| sensitivity estimate (noise) | at most 6 mV | 4.06 mV | 3.65 mV | 4.70 mV |
-| packet bit errors, 16 bits at 7 mV with the detector's noise (packet) | 0 | 0 | 0 | 0 |
-| offset sigma, 30 samples, extracted pair (offset, pair configuration) | at most 2 mV | 1.05 mV | 1.06 mV | 1.06 mV |
-| trim range below / above the reset threshold (trim) | at least 6 mV | 9.25 / 8.52 mV | 8.72 / 8.09 mV | 10.39 / 9.63 mV |
-| largest trim step (trim) | at most 1 mV | 0.63 mV | 0.57 mV | 0.69 mV |
-| reference start-up, 100 us ramp (startup) | at most 5 ms | 1.88 ms | 2.56 ms | 1.34 ms |
-| detector start-up with C_ext (settle) | at most 5 s | 0.85 s | 1.55 s | 0.40 s |
-| detector loop phase margin (loop) | at least 45 deg | 90.9 deg | 90.8 deg | 91.1 deg |
-| model step against the transistors (model) | at most 15% | 2.8% | 1.9% | 2.7% |
-| longest run of equal bits on the model, stretch (model) | at least 8 | 32 | 48 | 24 |
-| 7 mV packet on the model, bit errors (model) | 0 | 0 | 0 | 0 |
+| supply current, no input, trim register included (idle) | at most 40 nA | 15.37 nA | 11.89 nA | 21.63 nA |
+| 50 mV supply step, swing of OUTAMP - VREF (supply) | at most 1 mV | 0.52 mV | 0.57 mV | 0.50 mV |
+| 50 mV supply step, DOUT edges (supply) | 0 | 0 | 0 | 0 |
+| 7 mV packet across a step down and up, bit errors and extra edges (packet) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| comparator delay on the detector's VREF (delay) | at most 150 us | 127.6 us | 137.6 us | 121.5 us |
+| last DOUT edge after a dip to 0.3 V for 1 ms (startup) | at most 5000 ms | 4.43 ms | 8.25 ms | 0.03 ms |
 
-The trim register's testbench found no failure and no unknown output after reset on the RTL or the synthesised gates (logic). Through the kit's OpenROAD flow it routed with no violation, with setup slack of 24.20 and 24.78 ns and hold slack of 3.19 and 0.58 ns at the slow and fast Liberty corners with a 5% derate (flow). The offset sigma of the whole-circuit configuration, whose offset bench runs the same extracted pair with the other blocks, is 1.15 mV at tt.
-
-The reset threshold is 8.9, 8.3 and 10.3 mV below VREF at tt, slow and fast (model bench's ramp). The step is 0.81 to 0.82 of the source-driven law at every corner (law_ratio, step bench), M1's own rectification giving 0.93 of it (doc/model.md). The fast-corner supply current, 23.2 nA as simulated, becomes about 25.7 nA once the reference resistor's temperature coefficient, which ngspice drops, is completed by hand (doc/notes/bias-resistor.md). The register's five flip-flops draw 0.08 nA of that at tt and 0.28 nA at fast.
-
-The whole CI run took 23 minutes on 8 cores with the three configurations running at once. The longest steps were the whole-circuit configuration's benches (16.5 minutes) and its three planted faults (6 minutes).
+The run took 43.5 minutes on 8 cores and 255 core-minutes (user and system time of every process under `/usr/bin/time` on .ci/run), against the plan's 25 minutes and 200 core-minutes, so CI still misses its time budget. The largest shares, from each process's CPU time read while the run went on: the packet bench 23 minutes a corner (two 17 ms transients with a 1 MHz carrier), the model bench about 10 minutes a corner with its transistor step and threshold runs, the noise bench 16 minutes a corner, the offset bench 6 to 7 minutes at each of four mismatch corners, and the step, rf868, supply, trim and startup benches 2.3 to 5 minutes a corner each. The CPU times are those of a fully loaded machine; one bench alone runs about a third faster (packet 15 minutes at tt). Before this run the packet's step case, the supply bench's 50 ms spacing, rf868's one-detector deck and the ladder's single foot device had already cut the bench costs; splitting the packet's two transients and the noise bench's count into runs of their own is the next step.
 
 ## Layout
 
