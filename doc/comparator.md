@@ -49,27 +49,11 @@ The stated maximum load on DOUT is one sky130_fd_sc_hd__inv_1 and 0.4 pF (board_
 
 ## Results
 
-All figures come from the CI run of commit 8b06437 (`signoff run` on signoff/arcwake.toml and signoff/arcwake_comp_pair.toml), with the input pair extracted from its layout and the stage, the ladder and the bias block schematic. INP is the VREF of a detector with its C_ext in the offset and trim benches, and 0.3 V in the delay bench. Thresholds, ranges and steps are in mV, delays in us.
-
-| bench | figure | tt | slow | fast |
-|---|---|---|---|---|
-| offset (30 samples) | vos_mv sigma | 1.05 | 1.06 | 1.06 |
-| trim | vth_reset_mv | -9.12 | -8.57 | -10.58 |
-| trim | range_low_mv | 9.25 | 8.72 | 10.39 |
-| trim | range_high_mv | 8.52 | 8.09 | 9.63 |
-| trim | step_max_mv | 0.63 | 0.57 | 0.69 |
-| trim | step_min_mv | 0.52 | 0.52 | 0.59 |
-| trim | v_tail_headroom_mv | 387 | 204 | 617 |
-| delay | vth_mv | -9.18 | -8.43 | -10.81 |
-| delay | t_rise_us | 100.5 | 132.6 | 79.5 |
-| delay | t_fall_us | 85.7 | 95.7 | 81.7 |
-| delay | t_delay_us | 100.5 | 132.6 | 81.7 |
-
-The trim bench reads the threshold on downward ramps (2.5 mV/ms), so it includes about 0.2 mV of lag. The delay bench cancels the lag by averaging a downward and an upward ramp. The noise bench's bisected copy gives 8.8, 8.2 and 10.3 mV at tt, slow and fast.
+The comparator's rows (offset_sigma, offset_sigma_corners, trim_range_low, trim_range_high, trim_step, tail_headroom and comparator_delay) are in the datasheet's table, from the CI run of commit ecb13e1 with the input pair extracted and the stage, the ladder and the bias block schematic. The delay there is 127.6, 137.6 and 121.5 us at tt, slow and fast on the detector's VREF. The trim bench reads the threshold on downward ramps, so it includes about 0.2 mV of lag, while the delay bench averages a downward and an upward ramp.
 
 ## Caveats
 
-- The worst delay is the rising edge at the slow corner (133 us against 150 us). LN is clamped above balance only, so on that edge the mirror device first has to leave triode. The local VBPS line added 14 us to it at slow, because the second stage no longer borrows a transient from VBP.
+- The worst delay is the rising edge at the slow corner (137.6 us against 150 us, 145.3 us with the resistors' temperature coefficient). LN is clamped above balance only, so on that edge the mirror device first has to leave triode, and X then slews on the small excess of MG's current (notes/comparator-delay-slow.md).
 - The wide pair puts about 160 fF on each of INP and INN (gate capacitance at the tt operating point, mostly to the well). The detector's follower drives INN and C_ext holds INP.
 - ngspice drops the temperature coefficient of res_xhigh_po. The step depends on the product of the ladder resistance and the reference current, in which the coefficient cancels, so the trim figures should hold with it.
 - The crossings of the corners are in crossings.md. Mismatch runs at tt, slow and fast, on the offset bench only.

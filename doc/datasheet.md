@@ -170,7 +170,7 @@ ngspice drops res_xhigh_po's temperature coefficient. `make tempco` reruns the i
 
 ## Curves
 
-All curves come from the benches' own output and are drawn by doc/plots.py (`make plots`), and each names its source and run folder. The packet, trim, noise and start-up curves are from the CI run above (its build/signoff/arcwake folder). The step curve is from `make curves` (the step bench over the amplitude) and the false wake-up curve adds the counted runs of `make false-wakeups`, both outside CI on the same benches.
+All curves come from the benches' own output and are drawn by doc/plots.py (`make plots`), and each names its source and run folder. The packet, trim and noise curves are from the CI run of commit ecb13e1. The start-up curve is still the one of the CI run of commit b0a2d57 on the first circuit, because doc/plots.py reads the start-up record's former four columns and has not yet been changed for the VBPC and VBNC columns. The step curve is from `make curves` and the false wake-up curve adds the counted runs of `make false-wakeups`, both outside CI and both on the first circuit (doc/false-wakeups.md); neither has been rerun on the current cells.
 
 ![Rectified step against carrier amplitude](img/step_amplitude.png)
 

@@ -26,4 +26,4 @@ OUTAMP - VREF moves by 1.77 V times the relative change of I_det (tt), because C
 - VBP comes from a cascoded core with lvt units, whose lower VSG keeps the cascode inside the headroom at slow. The line runs over a VDD shield, so its wiring couples to VDD instead of VSS. The comparator no longer loads VBP.
 - The ladder sits in the comparator's tail, between the tail source and the pair, so the wells follow the tail and not VDD.
 
-g_m1 R_o went up 6 to 8%, the output pole and the weighted noise moved by less than 10%, and the reset threshold and the trim were derived again (doc/comparator.md). The new results are in the datasheet's supply section.
+In the CI run of commit ecb13e1 (schematic, detector and input pair extracted) the same step moves OUTAMP - VREF by 0.52, 0.57 and 0.50 mV at tt, slow and fast, with no DOUT edge and an estimated 2e-5 to 5e-5 false wake-ups a step. g_m1 R_o is 83.8, 90.0 and 75.4 against the first circuit's 78.6, 83.5 and 71.3 (+6 to +8%), and the output pole 1505, 1082 and 2262 Hz against 1517, 1094 and 2250 Hz (within 1%). The weighted noise at OUTAMP came out lower than before (sigma 1.09 mV at tt against 1.27 mV), and the reset threshold and the trim were derived again on the new ladder (doc/comparator.md, doc/notes/ladder-check-code-fast.md). The datasheet's supply section gives the figures by row.
