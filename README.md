@@ -30,14 +30,14 @@ The run took 43.5 minutes on 8 cores and 255 core-minutes (user and system time 
 
 ## Layout
 
-The detector and the comparator input pair are drawn by layout/arcwake_detector.tcl and layout/arcwake_comp_pair.tcl, which place the kit's devices with Magic's generators and draw every wire themselves. `make layouts` builds them into build/layout. Both pass Magic's full DRC and the kit's KLayout deck with no error and match their schematics in netgen (signoff's drc and lvs checks in the run above).
+The detector and the comparator input pair are drawn by layout/arcwake_detector.tcl and layout/arcwake_comp_pair.tcl, which place the kit's devices with Magic's generators and draw every wire themselves. `make layouts` builds them into build/layout. Both pass Magic's full DRC and the kit's KLayout deck with no error and match their schematics in netgen (signoff's drc and lvs checks in the CI run of commit ecb13e1).
 
 | cell | size | area | wiring capacitance | arrangement |
 |---|---|---|---|---|
 | arcwake_detector | 80 x 227 um | 18,075 um^2 | 344 fF | R_fb as 32 equal res_xhigh_po segments of 221.25 um in one array, M1, M2 and MFC in one substrate ring, I_det (8) and I_fol (6) units in rows with a dummy at each end, the cascode MCAS along the top of the I_det row in its n-well, C_o and the bypass (four 17 x 17 um) as MIMs with their bottom plates on VSS |
 | arcwake_comp_pair | 25 x 58 um | 1,443 um^2 | 252 fF | dummy, A, B, B, A, dummy over six n-wells, two fingers of W 50, L 0.5 in each active well, the A wells joined to WP and the B wells to WN, equal straps to TAIL, DP and DN |
 
-The detector's row comes from its extracted layout with the cascodes MCAS and MFC (`signoff run signoff/arcwake_detector.toml --only drawn`, which passed DRC in both decks and LVS), not from the CI run above. X is wired clear of the n-well and of CAS, so its wiring couples 0.6 fF in all to VDD and to the nets that follow it (CAS, VBP and VBPC), where the layout without cascodes had 4.5 fF.
+The detector's row is its layout with the cascodes MCAS and MFC, which passed DRC in both decks and LVS in the CI run above (signoff/arcwake_detector.toml). X is wired clear of the n-well and of CAS, so its wiring couples 0.6 fF in all to VDD and to the nets that follow it (CAS, VBP and VBPC), where the layout without cascodes had 4.5 fF.
 
 X, CAS, FD and FB1 to FB3 are labelled in the detector's top cell as well as every port, so the benches probe them by name. doc/img holds a picture of each layout, made by layout/render.py (`make images`).
 
