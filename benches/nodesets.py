@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import math
+import re
 import sys
 from pathlib import Path
 

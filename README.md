@@ -17,14 +17,14 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 The figures below come from the CI run of commit ecb13e1: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF FAIL, with 84 of 87 rows met and the three planted faults caught. The three rows missed are now listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), wakeup_check_code (83 a second at tt against 100 to 300) and wakeup_count (0.10 at slow and 2.09 at fast against 0.2 to 2). doc/datasheet.md holds every row of that run at every corner with its source.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| supply current, no input, trim register included (idle) | at most 40 nA | 15.37 nA | 11.89 nA | 21.63 nA |
-| 50 mV supply step, swing of OUTAMP - VREF (supply) | at most 1 mV | 0.52 mV | 0.57 mV | 0.50 mV |
-| 50 mV supply step, DOUT edges (supply) | 0 | 0 | 0 | 0 |
-| 7 mV packet across a step down and up, bit errors and extra edges (packet) | 0 | 0, 0 | 0, 0 | 0, 0 |
-| comparator delay on the detector's VREF (delay) | at most 150 us | 127.6 us | 137.6 us | 121.5 us |
-| last DOUT edge after a dip to 0.3 V for 1 ms (startup) | at most 5000 ms | 4.43 ms | 8.25 ms | 0.03 ms |
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| supply current, no input, trim register included (idle) | at most 40 nA | 15.37 nA | 11.89 nA | 21.63 nA | schematic, detector and pair extracted |
+| 50 mV supply step, swing of OUTAMP - VREF (supply) | at most 1 mV | 0.52 mV | 0.57 mV | 0.50 mV | schematic, detector and pair extracted |
+| 50 mV supply step, DOUT edges (supply) | 0 | 0 | 0 | 0 | schematic, detector and pair extracted |
+| 7 mV packet across a step down and up, bit errors and extra edges (packet) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, detector and pair extracted |
+| comparator delay on the detector's VREF (delay) | at most 150 us | 127.6 us | 137.6 us | 121.5 us | schematic, detector and pair extracted |
+| last DOUT edge after a dip to 0.3 V for 1 ms (startup) | at most 5000 ms | 4.43 ms | 8.25 ms | 0.03 ms | schematic, detector and pair extracted |
 
 The run took 43.5 minutes on 8 cores and 255 core-minutes (user and system time of every process under `/usr/bin/time` on .ci/run), against the plan's 25 minutes and 200 core-minutes, so CI still misses its time budget. The largest shares, from each process's CPU time read while the run went on: the packet bench 23 minutes a corner (two 17 ms transients with a 1 MHz carrier), the model bench about 10 minutes a corner with its transistor step and threshold runs, the noise bench 16 minutes a corner, the offset bench 6 to 7 minutes at each of four mismatch corners, and the step, rf868, supply, trim and startup benches 2.3 to 5 minutes a corner each. The CPU times are those of a fully loaded machine; one bench alone runs about a third faster (packet 15 minutes at tt). Before this run the packet's step case, the supply bench's 50 ms spacing, rf868's one-detector deck and the ladder's single foot device had already cut the bench costs; splitting the packet's two transients and the noise bench's count into runs of their own is the next step.
 
