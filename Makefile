@@ -180,16 +180,31 @@ flow:
 	sh flow/run.sh build/flow
 
 # SIGN-OFF
-# Every configuration in signoff/ runs at once, each into its own log, and the logs are printed
-# in turn; a configuration that ends in SIGNOFF FAIL or ERROR fails the target.
+# Every configuration in signoff/ runs into its own log, and the logs are printed in turn; a
+# configuration that ends in SIGNOFF FAIL or ERROR fails the target. signoff runs as many
+# simulations at once as it is given cores (-j), so the cores are shared out and never promised
+# twice: a run that waits for a busy core comes nearer its time-out. With at least two cores more
+# than there are configurations, the main one (arcwake) takes all but one core for each other
+# configuration, and those run beside it on one core each. With fewer, they run one after another
+# on every core.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/arcwake.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+CORES := $(shell nproc)
+BESIDE := $(shell [ $(CORES) -ge $$(( $(words $(CONFIGS)) + 2 )) ] && echo yes)
 
 check: netlists layouts logic-netlist test
 	@mkdir -p build/check
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
-	done; wait
+	@run() { name=$$(basename $$1 .toml); \
+	  signoff run -j $$2 $$1 > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; }; \
+	if [ "$(BESIDE)" = yes ]; then \
+	  echo "signoff: $(CORES) cores, $(MAIN_CONFIG) on $$(( $(CORES) - $(words $(BLOCK_CONFIGS)) )) and each other configuration on 1 beside it"; \
+	  run $(MAIN_CONFIG) $$(( $(CORES) - $(words $(BLOCK_CONFIGS)) )) & \
+	  for config in $(BLOCK_CONFIGS); do run $$config 1 & done; wait; \
+	else \
+	  echo "signoff: $(CORES) cores, the configurations one after another on all of them"; \
+	  for config in $(CONFIGS); do run $$config $(CORES); done; \
+	fi
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo; echo "== signoff run $$config"; cat build/check/$$name.log; \

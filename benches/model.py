@@ -1,101 +1,34 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import subprocess
 import sys
 
+import decks
+from decks import DeckError, read_figures, require
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN_OVER_Q = 8.617333e-5
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-TOKEN = re.compile(r"@([a-z_0-9]+)@")
+# The model's step is held against the transistors' at this corner alone, where its row is
+# specified; the transistor step is a 5.5 ms carrier transient and the step bench runs it anyway.
+STEP_CORNER = "tt"
 
 
-class ModelError(Exception):
-    pass
+ModelError = DeckError
 
 
-def read_figures(text):
-    """Every 'name = number' line; a later line overrides an earlier one."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def require(figures, names, source):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{source} printed no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(figures[name])]
-    if bad:
-        raise ModelError(f"{source} printed {', '.join(bad)} as not a number")
-    return [figures[name] for name in names]
-
-
-def fill_tokens(text, values, source):
-    def replace(match):
-        name = match.group(1)
-        if name not in values:
-            raise ModelError(f"{source} needs a value for @{name}@")
-        return f"{values[name]:.9g}"
-    return TOKEN.sub(replace, text)
-
-
-def includes_made_absolute(text):
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {os.path.join(ROOT, match.group(1))}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
-def run_deck(name, body, values, run_dir, header, netlist):
+def run_deck(name, text, values, run_dir, header, netlist):
     """Writes model_NAME.sp around the body and returns what its ngspice run printed."""
-    parameters = "\n".join(f".param {key}={value:.9g}" for key, value in values.items())
-    deck = "\n".join([
-        f"model {name}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'spice/arcwake_comparator.spice')}",
-        f".include {os.path.join(ROOT, 'spice/arcwake_afe.spice')}",
-        f".include {os.path.join(ROOT, 'benches/board.spice')}",
-        parameters,
-        fill_tokens(body, values, name),
-        ".end",
-        "",
-    ])
-    path = os.path.join(run_dir, f"model_{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(run_dir, f"model_{name}.log")
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=run_dir,
-                                stdout=output, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise ModelError(f"ngspice stopped with {result.returncode} in {name} ({log})")
-    if re.search(r"^\s*Error", text, re.MULTILINE):
-        raise ModelError(f"ngspice reported an error in {name} ({log})")
-    return read_figures(text)
+    return read_figures(decks.run_deck("model", name, text, values, run_dir, header, netlist))
 
 
 def body(name):
-    with open(os.path.join(ROOT, "benches", "model", f"{name}.sp")) as handle:
-        return includes_made_absolute(handle.read())
+    return decks.body(os.path.join("benches", "model", f"{name}.sp"))
 
 
 def bench_deck_body(name):
     """A bench's own deck without its title line, so that both read the same circuit."""
-    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as handle:
-        lines = handle.read().splitlines()[1:]
-    lines = [line for line in lines if line.strip().lower() != ".end"]
-    return includes_made_absolute("\n".join(lines))
+    return decks.body(os.path.join("benches", f"{name}.sp"))
 
 
 def fit(run_dir, header, netlist, temperature):
@@ -179,6 +112,7 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         temperature = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         print(f"model: no usable signoff environment ({error})", file=sys.stderr)
         return 1
@@ -186,8 +120,10 @@ def main():
     try:
         parameters, checks = fit(run_dir, header, netlist, temperature)
 
-        step = run_deck("step", bench_deck_body("step"), {}, run_dir, header, netlist)
-        (vstep_mv,) = require(step, ["vstep_mv"], "the step run")
+        vstep_mv = None
+        if corner == STEP_CORNER:
+            step = run_deck("step", bench_deck_body("step"), {}, run_dir, header, netlist)
+            (vstep_mv,) = require(step, ["vstep_mv"], "the step run")
 
         model = run_model(run_dir, parameters, 2e-6)
         vstep_model_mv, packet_errors, max_run_bits = require(
@@ -200,9 +136,12 @@ def main():
         print(f"{name.lower()} = {value:.6g}")
     for name, value in checks.items():
         print(f"{name} = {value:.6g}")
-    print(f"vstep_mv = {vstep_mv:.4f}")
     print(f"vstep_model_mv = {vstep_model_mv:.4f}")
-    print(f"step_error_pct = {abs(vstep_model_mv / vstep_mv - 1) * 100:.3f}")
+    if vstep_mv is None:
+        print(f"model: the transistor step is run at {STEP_CORNER} alone, where the model_step row is")
+    else:
+        print(f"vstep_mv = {vstep_mv:.4f}")
+        print(f"step_error_pct = {abs(vstep_model_mv / vstep_mv - 1) * 100:.3f}")
     print(f"bit_errors = {packet_errors:.0f}")
     print(f"max_run_bits = {max_run_bits:.0f}")
     return 0

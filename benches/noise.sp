@@ -1,4 +1,4 @@
-noise: detector noise, sensitivity and false wake-up estimates, and a counted noise-only run
+noise: detector noise, sensitivity and false wake-up estimates, and the code and generator gain of the counted run
 .include spice/arcwake_comparator.spice
 .include spice/arcwake_afe.spice
 .include benches/board.spice
@@ -26,16 +26,11 @@ xcext vref 0 board_cext
 xload dout vboard 0 board_dout
 iref 0 vref dc 0 ac 0
 
-* GENERATOR WITH ITS NOISE
-* A seeded Gaussian sequence, held for one step and smoothed by 4 us, is in series with the
-* 50 Ohm generator for the counted run. Its gain is set below from this deck's own .noise, and it
-* is zero before 1 ms. Held for 20 us its density is flat within 3% up to the comparator's band.
+* GENERATOR
+* vgen is the input of the noise analysis; the counted run (benches/noise_count.sp) puts the
+* seeded noise in series with it.
 vgen gen 0 dc 0 ac 0
-vsequence sequence 0 dc 0 trrandom(2 20u 1m 1 0)
-rsmooth sequence smooth 4k
-csmooth smooth 0 1n
-enoise noisy gen smooth 0 0
-rgen noisy rfin 50
+rgen gen rfin 50
 
 * COMPARATOR COPY FOR THE THRESHOLD
 xthreshold vboard vref xafe.vbn sel4 sel3 sel2 sel1 sel0 acin board_threshold
@@ -68,8 +63,8 @@ cshort_nc xafe.vbnc 0 1e-30
 bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 
 * FORCED CODE
-* Zero lets the search below pick the counted code; the records of doc/false-wakeups.md set it.
-.param forced_code=0
+* benches/noise.py gives forced_code as a parameter: zero lets the search below pick the counted
+* code, and the records of doc/false-wakeups.md set it.
 vforced forced 0 {forced_code}
 
 .control
@@ -262,23 +257,14 @@ foreach code 16 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17
   end
 end
 
-* COUNTED NOISE-ONLY RUN
+* GENERATOR GAIN AND CODE OF THE COUNTED RUN
 * White noise at the generator whose share at OUTAMP against VREF, over 0.1 Hz to 1 MHz, equals
-* the total that .noise gives there. The held sequence has a one-sided density of 2 sigma^2 step
-* at low frequency (step 20 us).
+* the total that .noise gives there. A sequence held for 20 us has a one-sided density of
+* 2 sigma^2 step at low frequency, so its gain is that density over sqrt(2 x 20 us).
+* benches/noise.py runs benches/noise_count.sp with both.
 let generator_density = $total_text / sqrt($power_text)
-let gain = generator_density / sqrt(2 * 20u)
-alter @enoise[gain] = $&gain
-print generator_density
-option method=gear
-tran 2u 105m 0 20u
-meas tran outamp_mean avg v(xafe.outamp) from=5m to=105m
-let deviation = v(xafe.outamp) - outamp_mean
-meas tran deviation_rms rms deviation from=5m to=105m
+let generator_gain = generator_density / sqrt(2 * 20u)
 let outamp_noise_uv = $total_text * 1e6
-let outamp_noise_tran_uv = deviation_rms * 1e6
-print outamp_noise_uv outamp_noise_tran_uv
-linearize v(dout) v(vdd)
-wrdata dout.txt v(dout) v(vdd)
+print generator_density generator_gain outamp_noise_uv
 .endc
 .end

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import os
 import sys
 
 from records import RecordError, read_columns
 
 BIT_TIME = 1e-3
-BIT_COUNT = 16
 SAMPLE_AT = 0.75
 
 
@@ -63,7 +61,7 @@ def count_edges(time, values, levels):
     return rises, falls
 
 
-def decode(time, dout, env, vdd):
+def decode(time, dout, env, vdd, bit_count):
     peak = max(env)
     if peak <= 0:
         raise RecordError("no carrier envelope in the record")
@@ -71,11 +69,11 @@ def decode(time, dout, env, vdd):
     packet_start = first_crossing(time, env, half, time[0], time[-1], rising=True)
     if packet_start is None:
         raise RecordError("the envelope never rises")
-    if packet_start + BIT_COUNT * BIT_TIME > time[-1] + 1e-9:
+    if packet_start + bit_count * BIT_TIME > time[-1] + 1e-9:
         raise RecordError("the record ends before the last bit")
 
     sent, received = [], []
-    for bit in range(BIT_COUNT):
+    for bit in range(bit_count):
         middle = packet_start + (bit + 0.5) * BIT_TIME
         sample = packet_start + (bit + SAMPLE_AT) * BIT_TIME
         sent.append(1 if value_at(time, env, middle) > peak / 2 else 0)
@@ -108,33 +106,49 @@ def decode(time, dout, env, vdd):
     }
 
 
+def read_cases(path):
+    """records.txt from the deck: a line 'RECORD BITS' for the plain packet, or 'RECORD BITS NAME'
+    for a case whose figures print with the suffix _NAME."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"no list of records ({error})") from None
+    cases = []
+    for words in lines:
+        if len(words) not in (2, 3) or not words[1].isdigit():
+            raise RecordError(f"unreadable line in {path}: {' '.join(words)}")
+        cases.append((words[0], int(words[1]), words[2] if len(words) == 3 else None))
+    if not cases:
+        raise RecordError(f"{path} lists no record")
+    return cases
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--case", nargs=2, action="append", default=[], metavar=("RECORD", "NAME"),
-                        help="a further packet record whose bit errors and extra edges print as FIGURE_NAME")
-    arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result = decode(*read_waveform(os.path.join(folder, "packet.txt")))
-        cases = [(name, decode(*read_waveform(os.path.join(folder, record))))
-                 for record, name in arguments.case]
+        cases = [(name, decode(*read_waveform(os.path.join(folder, record)), bits))
+                 for record, bits, name in read_cases(os.path.join(folder, "records.txt"))]
     except RecordError as error:
         print(f"packet: {error}", file=sys.stderr)
         return 1
-    print("bits sent     " + "".join(map(str, result["sent"])))
-    print("bits received " + "".join(map(str, result["received"])))
-    print(f"bit_errors = {result['bit_errors']}")
-    print(f"dout_edges = {result['dout_edges']}")
-    print(f"extra_edges = {result['extra_edges']}")
-    for name in ("t_rise_max_us", "t_fall_max_us"):
-        if result[name] is None:
-            print(f"packet: the packet has no {name[2:6]} edge", file=sys.stderr)
-            return 1
-        print(f"{name} = {result[name]:.1f}")
-    for name, case in cases:
-        print(f"bits received {name} " + "".join(map(str, case["received"])))
-        print(f"bit_errors_{name} = {case['bit_errors']}")
-        print(f"extra_edges_{name} = {case['extra_edges']}")
+    for name, result in cases:
+        if name is None:
+            print("bits sent     " + "".join(map(str, result["sent"])))
+            print("bits received " + "".join(map(str, result["received"])))
+            print(f"bit_errors = {result['bit_errors']}")
+            print(f"dout_edges = {result['dout_edges']}")
+            print(f"extra_edges = {result['extra_edges']}")
+            for figure in ("t_rise_max_us", "t_fall_max_us"):
+                if result[figure] is None:
+                    print(f"packet: the packet has no {figure[2:6]} edge", file=sys.stderr)
+                    return 1
+                print(f"{figure} = {result[figure]:.1f}")
+        else:
+            print(f"bits sent {name}     " + "".join(map(str, result["sent"])))
+            print(f"bits received {name} " + "".join(map(str, result["received"])))
+            print(f"bit_errors_{name} = {result['bit_errors']}")
+            print(f"extra_edges_{name} = {result['extra_edges']}")
     return 0
 
 

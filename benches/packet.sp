@@ -5,6 +5,10 @@ packet: 16-bit 1-0-1-0 packet at 7 mV on a 1 MHz carrier with the detector's noi
 .include benches/nodesets.spice
 
 .param amp=7m carrier=1meg bit=1m start=1m edge=1u step=20u
+* steps=0 runs the plain 16-bit packet, steps=1 the shorter packet across two supply steps; the
+* two are separate runs so that neither is long (each is a 1 MHz carrier at 200 ns steps).
+.param steps=0
+vcase case 0 {steps}
 
 * SUPPLIES
 * vshift carries the supply steps of the step cases and is zero in the plain packet.
@@ -52,6 +56,10 @@ set wr_singlescale
 * equals the total that .noise gives there. The held sequence has a one-sided density of
 * 2 sigma^2 step at low frequency (step 20 us).
 op
+let case_steps = v(case)
+set case_text = "$&case_steps"
+let supply = v(vdd)
+set supply_text = "$&supply"
 noise v(xafe.outamp, vref) vgen dec 20 0.1 1meg
 let total = onoise_total
 set total_text = "$&total"
@@ -68,26 +76,33 @@ print outamp_noise_uv generator_density
 * Gear integration, because the trapezoidal rule rings on the stiff RF pin and reads the step
 * 4% high even at 50 ns. With Gear the step moves 0.2% from 200 ns to 50 ns.
 option method=gear
-tran 1u 17m 0 200n
-meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
-let i_ref_na = iref * 1e9
-print i_ref_na
-linearize v(dout) v(env) v(vdd)
-wrdata packet.txt v(dout) v(env) v(vdd)
-
+if $case_text < 0.5
+  tran 1u 17m 0 200n
+  meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
+  let i_ref_na = iref * 1e9
+  print i_ref_na
+  linearize v(dout) v(env) v(vdd)
+  wrdata packet.txt v(dout) v(env) v(vdd)
+  echo "packet.txt 16" > records.txt
+else
 * PACKET ACROSS SUPPLY STEPS
-* 50 mV in 10 us down and, 5 ms later, back up, inside 1.1 to 1.3 V, so the case starts 50 mV
-* above the corner's supply at 1.1 V. A step that lowers OUTAMP against VREF would add a 1 and one
-* that raises it would lose a 1, and the first circuit moved OUTAMP with the supply, so the step
-* down comes in the middle of a 0 (8.5 ms) and the step up in the middle of a 1 (13.5 ms). The
-* operating point takes the source's dc value, so that is set as well.
-let supply = v(vdd)[0]
-let above = (supply lt 1.19) * 50m
-let below = above - 50m
-alter @vshift[dc] = $&above
-alter @vshift[pwl] = [ 0 $&above 8.5m $&above 8.51m $&below 13.5m $&below 13.51m $&above ]
-tran 1u 17m 0 200n
-linearize v(dout) v(env) v(vdd)
-wrdata packet_steps.txt v(dout) v(env) v(vdd)
+* 50 mV in 10 us down and, 3 ms later, back up, inside 1.1 to 1.3 V, so the case starts 50 mV
+* above the corner's supply at 1.1 V. A step that lowers OUTAMP against VREF would add a 1 and
+* one that raises it would lose a 1, and the first circuit moved OUTAMP with the supply, so the
+* step down comes in the middle of a 0 (4.5 ms) and the step up in the middle of a 1 (7.5 ms).
+* Nine bits to 10 ms leave 2.5 ms after the step up. The operating point takes the source's dc
+* value, so that is set as well.
+  let above = ($supply_text lt 1.19) * 50m
+  let below = above - 50m
+  alter @vshift[dc] = $&above
+  alter @vshift[pwl] = [ 0 $&above 4.5m $&above 4.51m $&below 7.5m $&below 7.51m $&above ]
+  tran 1u 10m 0 200n
+  meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
+  let i_ref_na = iref * 1e9
+  print i_ref_na
+  linearize v(dout) v(env) v(vdd)
+  wrdata packet_steps.txt v(dout) v(env) v(vdd)
+  echo "packet_steps.txt 9 steps" > records.txt
+end
 .endc
 .end

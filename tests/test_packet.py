@@ -10,6 +10,10 @@ import packet  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "packet.py")
 
 
+def decode(time, dout, env, vdd, bits=16):
+    return packet.decode(time, dout, env, vdd, bits)
+
+
 def synthetic(rise_delays, fall_delays, start=1e-3, vdd=1.2, step=1e-6, bits="1010101010101010", invert=False):
     """A packet whose DOUT follows the envelope after the given delays, edge by edge."""
     edges = []
@@ -41,33 +45,33 @@ def synthetic(rise_delays, fall_delays, start=1e-3, vdd=1.2, step=1e-6, bits="10
 
 class KnownAnswers(unittest.TestCase):
     def test_delays_are_read_per_edge(self):
-        result = packet.decode(*synthetic([200e-6] * 8, [400e-6] * 8))
+        result = decode(*synthetic([200e-6] * 8, [400e-6] * 8))
         self.assertEqual(result["bit_errors"], 0)
         self.assertAlmostEqual(result["t_rise_max_us"], 200, delta=2)
         self.assertAlmostEqual(result["t_fall_max_us"], 400, delta=2)
 
     def test_swapped_edges_are_told_apart(self):
-        result = packet.decode(*synthetic([400e-6] * 8, [200e-6] * 8))
+        result = decode(*synthetic([400e-6] * 8, [200e-6] * 8))
         self.assertAlmostEqual(result["t_rise_max_us"], 400, delta=2)
         self.assertAlmostEqual(result["t_fall_max_us"], 200, delta=2)
 
     def test_worst_edge_in_either_order(self):
-        first = packet.decode(*synthetic([500e-6] + [100e-6] * 7, [100e-6] * 8))
-        last = packet.decode(*synthetic([100e-6] * 7 + [500e-6], [100e-6] * 8))
+        first = decode(*synthetic([500e-6] + [100e-6] * 7, [100e-6] * 8))
+        last = decode(*synthetic([100e-6] * 7 + [500e-6], [100e-6] * 8))
         self.assertAlmostEqual(first["t_rise_max_us"], 500, delta=2)
         self.assertAlmostEqual(last["t_rise_max_us"], 500, delta=2)
 
     def test_late_fall_is_a_bit_error(self):
-        result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 7 + [800e-6]))
+        result = decode(*synthetic([100e-6] * 8, [100e-6] * 7 + [800e-6]))
         self.assertEqual(result["bit_errors"], 1)
         self.assertAlmostEqual(result["t_fall_max_us"], 800, delta=2)
 
     def test_inverted_output_misses_every_bit(self):
-        result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8, invert=True))
+        result = decode(*synthetic([100e-6] * 8, [100e-6] * 8, invert=True))
         self.assertEqual(result["bit_errors"], 16)
 
     def test_clean_packet_has_only_its_own_edges(self):
-        result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8))
+        result = decode(*synthetic([100e-6] * 8, [100e-6] * 8))
         self.assertEqual(result["dout_edges"], 16)
         self.assertEqual(result["extra_edges"], 0)
 
@@ -76,26 +80,29 @@ class KnownAnswers(unittest.TestCase):
         for name, start, level in (("glitch before the packet", 0.4e-3, 1.2), ("dropout in a one", 1.5e-3, 0.0)):
             with self.subTest(name):
                 spoiled = [level if start < t < start + 50e-6 else d for t, d in zip(time, dout)]
-                result = packet.decode(time, spoiled, env, vdd)
+                result = decode(time, spoiled, env, vdd)
                 self.assertEqual(result["bit_errors"], 0)
                 self.assertEqual(result["extra_edges"], 2)
 
     def test_bits_sent_come_from_the_envelope(self):
-        result = packet.decode(*synthetic([100e-6] * 8, [100e-6] * 8))
+        result = decode(*synthetic([100e-6] * 8, [100e-6] * 8))
         self.assertEqual("".join(map(str, result["sent"])), "1010101010101010")
 
 
 class BadInput(unittest.TestCase):
-    def run_script(self, text, cases=(), arguments=()):
+    def run_script(self, text, cases=(), records="packet.txt 16\n"):
         with tempfile.TemporaryDirectory() as folder:
             if text is not None:
                 with open(os.path.join(folder, "packet.txt"), "w") as handle:
                     handle.write(text)
+            if records is not None:
+                with open(os.path.join(folder, "records.txt"), "w") as handle:
+                    handle.write(records)
             for name, case_text in cases:
                 with open(os.path.join(folder, name), "w") as handle:
                     handle.write(case_text)
             environment = dict(os.environ, SIGNOFF_DIR=folder)
-            return subprocess.run([sys.executable, SCRIPT, *arguments], env=environment,
+            return subprocess.run([sys.executable, SCRIPT], env=environment,
                                   capture_output=True, text=True)
 
     def test_missing_file_fails(self):
@@ -143,26 +150,40 @@ class StepCases(unittest.TestCase):
 
     def test_cases_print_their_own_figures(self):
         run = BadInput.run_script(self, self.clean, cases=[("down.txt", self.stepped), ("up.txt", self.clean)],
-                                  arguments=["--case", "down.txt", "step_down", "--case", "up.txt", "step_up"])
+                                  records="down.txt 16 step_down\nup.txt 16 step_up\n")
         self.assertEqual(run.returncode, 0, run.stderr)
         figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
-        self.assertEqual(figures["extra_edges"], "0")
+        self.assertNotIn("extra_edges", figures)
         self.assertEqual(figures["bit_errors_step_down"], "0")
         self.assertEqual(figures["extra_edges_step_down"], "2")
         self.assertEqual(figures["extra_edges_step_up"], "0")
+
+    def test_shorter_case_reads_its_own_bits(self):
+        short = as_text(synthetic([150e-6] * 5, [350e-6] * 4, bits="101010101"))
+        run = BadInput.run_script(self, None, cases=[("steps.txt", short)], records="steps.txt 9 steps\n")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertIn("bits received steps 101010101", run.stdout)
+        self.assertIn("extra_edges_steps = 0", run.stdout)
 
     def test_threshold_follows_the_stepped_supply(self):
         time, dout, env, vdd = synthetic([150e-6] * 8, [350e-6] * 8)
         stepped = [supply - 0.05 if t > 8.5e-3 else supply for t, supply in zip(time, vdd)]
         lowered = [min(d, s) for d, s in zip(dout, stepped)]
-        result = packet.decode(time, lowered, env, stepped)
+        result = decode(time, lowered, env, stepped)
         self.assertEqual(result["bit_errors"], 0)
         self.assertEqual(result["extra_edges"], 0)
 
     def test_missing_case_fails(self):
-        run = BadInput.run_script(self, self.clean, arguments=["--case", "down.txt", "step_down"])
+        run = BadInput.run_script(self, self.clean, records="packet.txt 16\ndown.txt 16 step_down\n")
         self.assertNotEqual(run.returncode, 0)
         self.assertNotIn("bit_errors", run.stdout)
+
+    def test_missing_or_garbled_list_fails(self):
+        for records in (None, "", "packet.txt sixteen\n", "packet.txt 16 a b\n"):
+            with self.subTest(records=records):
+                run = BadInput.run_script(self, self.clean, records=records)
+                self.assertNotEqual(run.returncode, 0)
+                self.assertNotIn("bit_errors", run.stdout)
 
 
 if __name__ == "__main__":

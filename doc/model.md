@@ -31,7 +31,7 @@ benches/model.py is the command bench `model`. At each corner it simulates the b
 | TRIP_0, TRIP_16, TRIP_31 | threshold (tran) | INN ramped 40 mV each way around INP at 8 mV/ms, mean of the down and up trip points |
 | TAU_COMP | threshold (tran) | mean delay for a 5 mV step across the trip point each way, over ln 2 |
 
-The loop and step runs are the loop and step benches' own decks (benches/loop.sp, benches/step.sp), so the model reads the same circuit as those rows. The bench then runs the step deck for the transistors' step and the model testbench benches/model_tb.sv in Icarus. It prints the parameters, step_error_pct (the model's step for 5 mV against the transistors'), bit_errors (the 16-bit 1-0-1-0 packet at 7 mV on the model, project row model_packet at every corner) and max_run_bits (the longest run of ones and zeros, from 8 bits up in steps of about 1.4, received without error).
+The loop and step runs are the loop and step benches' own decks (benches/loop.sp, benches/step.sp), so the model reads the same circuit as those rows. At tt, where row model_step is specified, the bench then runs the step deck for the transistors' step; at slow and fast it leaves that 5.5 ms carrier transient to the step bench and prints no step_error_pct. It runs the model testbench benches/model_tb.sv in Icarus at every corner. It prints the parameters, step_error_pct (the model's step for 5 mV against the transistors', tt), bit_errors (the 16-bit 1-0-1-0 packet at 7 mV on the model, project row model_packet at every corner) and max_run_bits (the longest run of ones and zeros, from 8 bits up in steps of about 1.4, received without error).
 
 ## Results
 
