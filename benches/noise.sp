@@ -33,7 +33,15 @@ vgen gen 0 dc 0 ac 0
 rgen gen rfin 50
 
 * COMPARATOR COPY FOR THE THRESHOLD
-xthreshold vboard vref xafe.vbn sel4 sel3 sel2 sel1 sel0 acin board_threshold
+* The copy reads VREF and VBN through gain-one sources, which the search below turns into held
+* values of the IP's operating point: the IP has two operating points 1% apart in reference current
+* and 0.26 mV apart in VREF at tt, and an op of the search could land on either, which moved a
+* bisected threshold by 0.2 mV (doc/notes/benches-noise-threshold-hold.md).
+eref_hold vref_held ref_mid vref 0 1
+vref_hold ref_mid 0 dc 0
+ebn_hold vbn_held bn_mid xafe.vbn 0 1
+vbn_hold bn_mid 0 dc 0
+xthreshold vboard vref_held vbn_held sel4 sel3 sel2 sel1 sel0 acin board_threshold
 vacin acin 0 dc 0 ac 0
 
 * R_FB THERMAL NOISE
@@ -91,6 +99,7 @@ let vref_v = v(vref)
 let x_v = v(xafe.xdet.x)
 let outamp_v = v(xafe.outamp)
 let i_ref_na = i(v.xobserve.vsense) * 1e9
+set iref_text = "$&i_ref_na"
 let forced = v(forced)
 set forced_text = "$&forced"
 let half = v(vdd) / 2
@@ -171,14 +180,37 @@ print vn_bias_uv vn_detector_uv
 * The board's leakage would hold OUTAMP about 1 mV above VREF and add to the noise's distance to
 * the threshold, so the false wake-up estimate and the counted run are made without it.
 * At each code the copy's offset is bisected over -40 to 10 mV until its second stage sits at
-* mid-supply. At the reset code the copy's response from INN to its second stage and the noise of
+* mid-supply. At some codes every operating point of the search lands the copy on a state whose
+* ladder drop is 5 to 8% below the IP comparator's at rest, and its threshold there lies 0.2 to
+* 0.3 mV off the spacing that the trim bench's transient gives (doc/notes/benches-noise-threshold-
+* hold.md). Each such step is echoed, and codes_off_state counts the codes searched on it.
+* At the reset code the copy's response from INN to its second stage and the noise of
 * OUTAMP against VREF are taken over 0.1 Hz to 1 MHz and written for benches/wakeups.py. The codes
 * from 31 down are then tried until a coarse Rice estimate falls to 300 crossings a second; that
-* code is counted below. benches/wakeups.py makes the figures from the written records.
+* code is counted by benches/noise_count.sp. benches/wakeups.py makes the figures from the written
+* records.
 alter @r.xcext.rleak[resistance] = 1e15
 alter @vgen[acmag] = 0
+
+* The copy's inputs held at the IP's operating point without the leakage, which must rest on the
+* same reference current as the operating point above.
+op
+let iref_search = i(v.xobserve.vsense) * 1e9
+if abs(iref_search / $iref_text - 1) > 1e-3
+  echo "Error: the search's operating point rests at $&iref_search nA against $iref_text nA"
+end
+let held_vref = v(vref)
+let held_vbn = v(xafe.vbn)
+let ladder_drop = v(xafe.xcomp.top) - v(xafe.xcomp.tail)
+set ladder_text = "$&ladder_drop"
+print ladder_drop
+alter @eref_hold[gain] = 0
+alter @ebn_hold[gain] = 0
+alter @vref_hold[dc] = $&held_vref
+alter @vbn_hold[dc] = $&held_vbn
 set searching = 1
 set failed = 0
+set off_count = 0
 foreach code 16 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17
   let skip = ($forced_text gt 0) & ($code ne 16) & ($code ne $forced_text)
   if ($searching = 1) & (skip = 0)
@@ -194,12 +226,18 @@ foreach code 16 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17
     alter @v.xsel0.vdrv[dc] = $&level0
     set low = -40e-3
     set high = 10e-3
+    set off_state = 0
     repeat 16
       let middle = ($low + $high) / 2
       set middle_text = "$&middle"
       alter @v.xthreshold.voffset[dc] = $middle_text
       op
       let x_copy = v(xthreshold.xcomp.xstage.x)
+      let tail_ratio = (v(xthreshold.xcomp.top) - v(xthreshold.xcomp.tail)) / $ladder_text
+      if abs(tail_ratio - 1) > 0.01
+        set off_state = 1
+        echo "search: code $code, offset $middle_text V: the copy rests at $&tail_ratio times the IP comparator's ladder drop"
+      end
       if x_copy > $half_text
         set high = $middle_text
       else
@@ -208,6 +246,8 @@ foreach code 16 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17
     end
     let threshold_mv = $middle_text * 1e3
     set threshold_text = "$&threshold_mv"
+    let off_sum = $off_count + $off_state
+    set off_count = "$&off_sum"
     if (x_copy < 0.2) | (x_copy > $high_text - 0.2)
       echo "code $code: the comparator copy never reached mid-supply (x $&x_copy V)"
       set searching = 0
@@ -262,6 +302,8 @@ end
 * the total that .noise gives there. A sequence held for 20 us has a one-sided density of
 * 2 sigma^2 step at low frequency, so its gain is that density over sqrt(2 x 20 us).
 * benches/noise.py runs benches/noise_count.sp with both.
+let codes_off_state = $off_count
+print codes_off_state
 let generator_density = $total_text / sqrt($power_text)
 let generator_gain = generator_density / sqrt(2 * 20u)
 let outamp_noise_uv = $total_text * 1e6

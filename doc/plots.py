@@ -394,7 +394,7 @@ def startup(arguments, path):
     figure_, axes = new_figure()
     ramps, peaks, top = set(), [], 0.0
     for corner, folder in folders.items():
-        time, (vbp, vbn, _, _) = record(os.path.join(folder, "startup.txt"), 4)
+        time, (vbp, vbn, *_) = record(os.path.join(folder, "startup.txt"), 6)
         post = os.path.join(folder, "post.log")
         settled = figure(figures(post), "t_start_ms", post)
         ramps.add(deck_parameter(os.path.join(folder, "run.sp"), "ramp"))

@@ -89,7 +89,7 @@ Every current is a whole number of unit devices (W 1, L 16) on VBP, VBPS or VBN,
 
 ## Benches
 
-The benches are plain ngspice decks in benches/, run by signoff at three corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C, high resistors and capacitors) and fast (ff, 1.3 V, 70 C, low resistors and capacitors). The board parts are in benches/board.spice: the 47 nF C_ext with 50 mOhm ESR, 0.5 nH ESL, 1.5 nH of pin and package and an insulation resistance of 10 GOhm at 27 C that falls a decade per 100 C; the 868 MHz matching network (series 0.418 pF, shunt 23.8 nH of Q = 30, 1 pF of pin and pad); a 50 Ohm generator; SEL drivers of 1 kOhm; DOUT's maximum load; a copy of one reference branch whose current every bench that starts from an operating point prints; and a copy of the comparator, with a bias block of its own, whose offset the noise bench bisects to find a code's threshold. Packet benches use a 1 MHz carrier from the settled operating point.
+The benches are plain ngspice decks in benches/, run by signoff at three corners: tt (1.2 V, 27 C), slow (ss, 1.1 V, 0 C, high resistors and capacitors) and fast (ff, 1.3 V, 70 C, low resistors and capacitors). The board parts are in benches/board.spice: the 47 nF C_ext with 50 mOhm ESR, 0.5 nH ESL, 1.5 nH of pin and package and an insulation resistance of 10 GOhm at 27 C that falls a decade per 100 C; the 868 MHz matching network (series 0.418 pF, shunt 23.8 nH of Q = 30, 1 pF of pin and pad); a 50 Ohm generator; SEL drivers of 1 kOhm; DOUT's maximum load; a copy of one reference branch whose current every bench that starts from an operating point prints; and a copy of the comparator, with its own ladder on the SEL lines, whose offset the noise bench sweeps on held copies of the IP's VREF and VBN to find a code's threshold. Packet benches use a 1 MHz carrier from the settled operating point.
 
 ngspice's devices are silent in transient, so the noise of the detector enters the packet and noise benches as a seeded Gaussian sequence (trrandom) in series with the generator, whose density each deck sets from its own .noise so that OUTAMP carries the noise that .noise gives there (doc/false-wakeups.md).
 

@@ -7,7 +7,7 @@ With no carrier OUTAMP sits at VREF and carries the detector's own noise, 1.4 to
 The noise bench (benches/noise.sp, post script benches/wakeups.py) makes the estimate on the whole circuit at the reset code:
 
 - OUTAMP's noise against VREF from .noise over 0.1 Hz to 1 MHz, with the board's C_ext leakage removed so that OUTAMP rests at VREF. The leakage would hold OUTAMP about 1 mV above VREF and flatter the estimate.
-- The threshold of the code, from a copy of the comparator on the IP's VREF, WP and WN with a bias block of its own. Its offset is bisected until its second stage sits at mid-supply (doc/notes/benches-threshold-copy.md).
+- The threshold of the code, from a copy of the comparator on the IP's VREF, WP and WN with a bias block of its own. In the runs recorded here its offset was bisected until its second stage sat at mid-supply (doc/notes/benches-threshold-copy.md); the bench now sweeps it on held copies of the IP's VREF and VBN (doc/notes/benches-noise-threshold-hold.md).
 - The copy's small-signal response from INN to its second-stage output at that trip point, on the same frequency grid. The spectrum is weighted by the squared response, normalised to its value at 0.1 Hz. Its band (-3 dB) is 2.0 kHz at slow, 2.5 kHz at tt and 3.7 kHz at fast.
 - Rice's formula for crossings of a level a in one direction by Gaussian noise, nu = f0 exp(-a^2 / 2 sigma^2), with sigma^2 the weighted variance and f0^2 the weighted second moment over sigma^2.
 
