@@ -53,10 +53,13 @@ def read_values(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             try:
-                # a statistic's run is named like "tt, sigma of 30 samples"
-                key = (record["row"], record["where"].split(",")[0].strip())
+                # a statistic's run is named like "tt, sigma of 30 samples", and a run under a
+                # row's at like "tt steps=1"; a row with more than one such run has no one cell
+                key = (record["row"], record["where"].split(",")[0].split()[0])
+                if key in values:
+                    raise TableError(f"{path}: more than one value of {key[0]} at {key[1]}")
                 values[key] = (float(record["value"]), record["netlist"])
-            except (KeyError, ValueError) as error:
+            except (KeyError, ValueError, IndexError) as error:
                 raise TableError(f"{path}: unreadable record {record} ({error})")
     return values
 

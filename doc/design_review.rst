@@ -219,5 +219,5 @@ Review of the changed plan
    * - R5-5
      - CI could not absorb the new benches within 120 minutes on a 2-core machine.
      - high
-     - The rf868 bench runs one detector with its two carriers in transients of their own, the supply steps share the packet bench's .noise in one more transient, the supply bench steps 50 ms apart, the ladder's untapped foot is one device, and the long records stay make targets. The README gives each bench's share of the core-minutes and the run's wall time, which is still over the 25 minutes on 8 cores.
+     - The rf868 bench runs one detector with its two carriers in transients of their own, the packet's supply-step case is a 9-bit run of its own, the noise bench counts on the circuit without its comparator copy, the model bench runs the transistor step at tt alone, the ladder's untapped foot is one device, and the long records stay make targets. `make check` shares the cores among the configurations, and runs them one after another on fewer than five cores, so that no run nears its time-out. The CI run of commit 34b265b took 23.6 minutes on 8 cores and 133.7 core-minutes; the README gives each bench's share (doc/notes/benches-ci-core-sharing.md).
      - CI time on a clean clone, in the README

@@ -15,7 +15,7 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-The figures below come from the CI run of commit ecb13e1: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF FAIL, with 84 of 87 rows met and the three planted faults caught. The three rows missed are now listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), wakeup_check_code (83 a second at tt against 100 to 300) and wakeup_count (0.10 at slow and 2.09 at fast against 0.2 to 2). doc/datasheet.md holds every row of that run at every corner with its source.
+The figures below come from the CI run of commit 34b265b: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF OPEN, with 84 of 87 rows met and the three planted faults caught; the three rows missed are listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), and wakeup_check_code (84 a second at tt against 100 to 300) and wakeup_count (2.03 at tt against 0.2 to 2), where the noise bench's threshold search lands its comparator copy on a second operating state at code 29 (doc/notes/benches-noise-threshold-hold.md). doc/datasheet.md holds every row of that run at every corner with its source.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -26,11 +26,29 @@ The figures below come from the CI run of commit ecb13e1: `.ci/run` on a clean c
 | comparator delay on the detector's VREF (delay) | at most 150 us | 127.6 us | 137.6 us | 121.5 us | schematic, detector and pair extracted |
 | last DOUT edge after a dip to 0.3 V for 1 ms (startup) | at most 5000 ms | 4.43 ms | 8.25 ms | 0.03 ms | schematic, detector and pair extracted |
 
-The run took 43.5 minutes on 8 cores and 255 core-minutes (user and system time of every process under `/usr/bin/time` on .ci/run), against the plan's 25 minutes and 200 core-minutes, so CI still misses its time budget. The largest shares, from each process's CPU time read while the run went on: the packet bench 23 minutes a corner (two 17 ms transients with a 1 MHz carrier), the model bench about 10 minutes a corner with its transistor step and threshold runs, the noise bench 16 minutes a corner, the offset bench 6 to 7 minutes at each of four mismatch corners, and the step, rf868, supply, trim and startup benches 2.3 to 5 minutes a corner each. The CPU times are those of a fully loaded machine; one bench alone runs about a third faster (packet 15 minutes at tt). Before this run the packet's step case, the supply bench's 50 ms spacing, rf868's one-detector deck and the ladder's single foot device had already cut the bench costs; splitting the packet's two transients and the noise bench's count into runs of their own is the next step.
+The run took 23.6 minutes on 8 cores and 133.7 core-minutes (user 132.8 and system 1.0 minutes of every process under `/usr/bin/time` on .ci/run), within the plan's 25 minutes and 200 core-minutes. `make check` gives signoff/arcwake.toml six cores and each block configuration one core beside it; on a machine with fewer than five cores the three run one after another on every core, so that no simulation waits for a core and nears its 30-minute time-out (doc/notes/benches-ci-core-sharing.md). Each bench's share, from every process's CPU time read from /proc while that run went on (129.1 core-minutes seen in all), all three corners together:
+
+| bench | core-minutes | what it runs |
+|---|---|---|
+| packet | 37.6 | a 17 ms transient with a 1 MHz carrier at each corner, and the 9-bit supply-step case as a 10 ms run of its own |
+| noise | 18.4 | the threshold search with the comparator copy, then the 100 ms counted transient without it |
+| model | 12.0 | the loop, rectifier and threshold runs at each corner, the transistor step at tt, and the same for the planted comparator fault |
+| rf868 (detector configuration) | 8.6 | the 868 MHz and 1 MHz runs on the extracted detector |
+| supply | 8.2 | two 50 mV steps 50 ms apart |
+| rf868 | 8.2 | the same runs in the whole-circuit configuration |
+| offset (input pair configuration) | 8.0 | 30 mismatch samples at each corner |
+| step | 8.0 | 5.5 ms of 1 MHz carrier |
+| trim | 6.2 | one transient through the 32 codes |
+| startup | 4.5 | four supply ramps and a dip |
+| offset | 4.1 | 30 mismatch samples at tt |
+| delay | 2.0 | threshold ramp and two steps |
+| faults, flow, idle, settle, loop, bias, logic and the tests | under 3 each | |
+
+The CPU times vary from run to run with the machine's load: the CI run of commit 63c4d29 (which ended SIGNOFF FAIL only because two rows listed in signoff/pending passed there), with the same benches but for the noise bench's search, took 173.3 core-minutes and 31 minutes, the step bench 14.9 core-minutes in it against 8.0 here. The 17 ms packet is the longest single run, 11 CPU-minutes a corner in the slower of the two.
 
 ## Layout
 
-The detector and the comparator input pair are drawn by layout/arcwake_detector.tcl and layout/arcwake_comp_pair.tcl, which place the kit's devices with Magic's generators and draw every wire themselves. `make layouts` builds them into build/layout. Both pass Magic's full DRC and the kit's KLayout deck with no error and match their schematics in netgen (signoff's drc and lvs checks in the CI run of commit ecb13e1).
+The detector and the comparator input pair are drawn by layout/arcwake_detector.tcl and layout/arcwake_comp_pair.tcl, which place the kit's devices with Magic's generators and draw every wire themselves. `make layouts` builds them into build/layout. Both pass Magic's full DRC and the kit's KLayout deck with no error and match their schematics in netgen (signoff's drc and lvs checks in the CI run of commit 34b265b).
 
 | cell | size | area | wiring capacitance | arrangement |
 |---|---|---|---|---|

@@ -49,7 +49,7 @@ The stated maximum load on DOUT is one sky130_fd_sc_hd__inv_1 and 0.4 pF (board_
 
 ## Results
 
-The comparator's rows (offset_sigma, offset_sigma_corners, trim_range_low, trim_range_high, trim_step, tail_headroom and comparator_delay) are in the datasheet's table, from the CI run of commit ecb13e1 with the input pair extracted and the stage, the ladder and the bias block schematic. The delay there is 127.6, 137.6 and 121.5 us at tt, slow and fast on the detector's VREF. The trim bench reads the threshold on downward ramps, so it includes about 0.2 mV of lag, while the delay bench averages a downward and an upward ramp.
+The comparator's rows (offset_sigma, offset_sigma_corners, trim_range_low, trim_range_high, trim_step, tail_headroom and comparator_delay) are in the datasheet's table, from the CI run of commit 34b265b with the input pair extracted and the stage, the ladder and the bias block schematic. The delay there is 127.6, 137.6 and 121.5 us at tt, slow and fast on the detector's VREF. The trim bench reads the threshold on downward ramps, so it includes about 0.2 mV of lag, while the delay bench averages a downward and an upward ramp.
 
 ## Caveats
 

@@ -17,7 +17,7 @@ The result is printed as wakeups_reset_per_hour and held to at most one an hour 
 
 The same bench then counts. It steps the code down from 31, bisecting the copy's threshold at each, until a coarse estimate falls to 300 crossings a second (code 27 at every corner). A white Gaussian sequence from trrandom, seeded, held for 20 us and smoothed by 4 us, is put in series with the 50 Ohm generator. Its density is set so that its share at OUTAMP against VREF over 0.1 Hz to 1 MHz equals the total that .noise gives there, and over the counted window the transient shows 1.47 mV against 1.49 mV from .noise at tt. DOUT rises are counted from 5 ms to 105 ms, with the leakage removed as for the estimate. The counted rate must lie between 0.2 and 2 times the post script's estimate at that code (rows wakeup_check_code and wakeup_count).
 
-From the CI run of commit 8b06437 on the first circuit, schematic with the detector and the input pair extracted. The current cells' figures are in the datasheet's table (CI run of commit ecb13e1), where wakeup_check_code misses at tt and wakeup_count at slow and fast, as signoff/pending lists:
+From the CI run of commit 8b06437 on the first circuit, schematic with the detector and the input pair extracted. The current cells' figures are in the datasheet's table (CI run of commit 34b265b), where wakeup_check_code and wakeup_count miss at tt, as signoff/pending lists:
 
 | corner | reset threshold (mV) | sigma, weighted (mV) | f0 (Hz) | band (kHz) | estimate at reset (1/h) | counted code, threshold (mV) | estimate there (1/s) | counted in 100 ms | counted over estimate |
 |---|---|---|---|---|---|---|---|---|---|

@@ -17,3 +17,10 @@ The long runs were also split or shortened, so that none comes near its time-out
 - the packet bench's supply-step case is a run of its own (rows packet_step_errors and packet_step_edges carry at = {steps = 1}), a 9-bit packet to 10 ms with the steps at 4.5 and 7.5 ms, where it was a second 17 ms transient in the packet's run;
 - the noise bench is a command bench (benches/noise.py): benches/noise.sp takes the noise, the gains and the threshold search with its comparator copy, and benches/noise_count.sp runs the 100 ms counted transient on the circuit without the copy, whose devices the count does not need;
 - the model bench runs the transistors' 5.5 ms step at tt alone, where row model_step is specified; the step bench runs it at every corner anyway.
+- signoff starts the runs in the order of the rows that need them, so the supply-step rows now come first among the project rows, and their runs no longer trail the others.
+
+The first cut of benches/noise_count.sp kept `.param` defaults for the code and the generator gain. They followed the values that benches/noise.py writes and overrode them, so the counted run ran at code 0 with no noise (0.04 uV rms at OUTAMP, no rise counted) in a `signoff sim` at tt. The decks now define none of the parameters that they are given, and tests/test_noise_bench.py checks it.
+
+## Result
+
+The CI run of commit 34b265b on a clean clone here took 23.6 minutes on 8 cores and 133.7 core-minutes, with signoff/arcwake.toml on six cores and each block configuration on one. The run of commit 63c4d29 before it, with the same split and benches, took 31 minutes and 173.3 core-minutes, because its supply-step runs started last and the machine was slower that hour (the step bench took 14.9 core-minutes there against 8.0). The README gives each bench's share. A 2-core machine running the configurations one after another needs about 67 to 87 minutes for the same work, within CI's 120; that was estimated from these figures, not run.

@@ -30,3 +30,5 @@ Why the IP has a second operating point 1% away, and the copy one with a smaller
 
 - The copy reads VREF and VBN through gain-one sources that the search turns into held values of the IP's own operating point, taken once after the board's leakage is removed and checked against the first operating point's reference current (within 0.1%, or the run stops with an error). This removes the first cause.
 - Every step of the bisection compares the copy's ladder drop with the IP comparator's at rest. A step more than 1% off is echoed in the run's log, and codes_off_state counts the codes searched on the lower drop. The second cause stays open: the reset code sits on the IP's drop at every corner, so the false wake-up estimate is not affected, but the check code and the count (rows wakeup_check_code and wakeup_count) are, and signoff/pending says so.
+
+The CI run of commit 34b265b repeats these thresholds at the reset code and the counted code at every corner, with codes_off_state 1 at tt, 2 at slow and 0 at fast.
