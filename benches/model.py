@@ -14,8 +14,6 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 STEP_CORNER = "tt"
 
 
-ModelError = DeckError
-
 
 def run_deck(name, text, values, run_dir, header, netlist):
     """Writes model_NAME.sp around the body and returns what its ngspice run printed."""
@@ -94,7 +92,7 @@ def run_model(run_dir, parameters, time_step):
                 os.path.join(ROOT, "benches", "model_tb.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
+        raise DeckError(f"iverilog failed: {result.stderr.strip()}")
     log = os.path.join(run_dir, "model_tb.log")
     with open(log, "w") as output:
         result = subprocess.run(["vvp", "-n", binary], cwd=run_dir, stdout=output,
@@ -102,7 +100,7 @@ def run_model(run_dir, parameters, time_step):
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:
-        raise ModelError(f"vvp stopped with {result.returncode} ({log})")
+        raise DeckError(f"vvp stopped with {result.returncode} ({log})")
     return read_figures(text)
 
 
@@ -128,7 +126,7 @@ def main():
         model = run_model(run_dir, parameters, 2e-6)
         vstep_model_mv, packet_errors, max_run_bits = require(
             model, ["vstep_model_mv", "packet_errors", "max_run_bits"], "the model")
-    except (ModelError, OSError) as error:
+    except (DeckError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The noise bench: benches/noise.sp, then benches/noise_count.sp, then benches/wakeups.py.
 
-noise.sp takes the detector's noise, gains and sensitivity, sweeps the thresholds with its
+noise.sp takes the detector's noise, gains and sensitivity, bisects the thresholds with its
 comparator copy, picks the counted code and sizes the generator's noise. noise_count.sp then runs
 the 100 ms noise-only transient at that code on the circuit without the copy, which only the search
 needs, and benches/wakeups.py turns the written records into the rates and the count. Every

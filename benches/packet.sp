@@ -77,13 +77,9 @@ print outamp_noise_uv generator_density
 * 4% high even at 50 ns. With Gear the step moves 0.2% from 200 ns to 50 ns.
 option method=gear
 if $case_text < 0.5
-  tran 1u 17m 0 200n
-  meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
-  let i_ref_na = iref * 1e9
-  print i_ref_na
-  linearize v(dout) v(env) v(vdd)
-  wrdata packet.txt v(dout) v(env) v(vdd)
-  echo "packet.txt 16" > records.txt
+  set stop = 17m
+  set record = packet.txt
+  set listed = "packet.txt 16"
 else
 * PACKET ACROSS SUPPLY STEPS
 * 50 mV in 10 us down and, 3 ms later, back up, inside 1.1 to 1.3 V, so the case starts 50 mV
@@ -96,13 +92,16 @@ else
   let below = above - 50m
   alter @vshift[dc] = $&above
   alter @vshift[pwl] = [ 0 $&above 4.5m $&above 4.51m $&below 7.5m $&below 7.51m $&above ]
-  tran 1u 10m 0 200n
-  meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
-  let i_ref_na = iref * 1e9
-  print i_ref_na
-  linearize v(dout) v(env) v(vdd)
-  wrdata packet_steps.txt v(dout) v(env) v(vdd)
-  echo "packet_steps.txt 9 steps" > records.txt
+  set stop = 10m
+  set record = packet_steps.txt
+  set listed = "packet_steps.txt 9 steps"
 end
+tran 1u $stop 0 200n
+meas tran iref avg i(v.xobserve.vsense) from=0.2m to=0.45m
+let i_ref_na = iref * 1e9
+print i_ref_na
+linearize v(dout) v(env) v(vdd)
+wrdata $record v(dout) v(env) v(vdd)
+echo "$listed" > records.txt
 .endc
 .end
