@@ -221,3 +221,21 @@ Review of the changed plan
      - high
      - The rf868 bench runs one detector with its two carriers in transients of their own, the packet's supply-step case is a 9-bit run of its own, the noise bench counts on the circuit without its comparator copy, the model bench runs the transistor step at tt alone, the ladder's untapped foot is one device, and the long records stay make targets. `make check` shares the cores among the configurations, and runs them one after another on fewer than five cores, so that no run nears its time-out. The CI run of commit 34b265b took 23.6 minutes on 8 cores and 133.7 core-minutes; the README gives each bench's share (doc/notes/benches-ci-core-sharing.md).
      - CI time on a clean clone, in the README
+
+Reading of the documents
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DS1
+     - Documents never said the trim flip-flops power up in any state, so a part could run with RST_N tied high at any code.
+     - medium
+     - Datasheet, README and trim register note require RST_N after every power-up.
+     - documents only

@@ -100,7 +100,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | arcwake_ladder | xschem/arcwake_ladder.sch | res_xhigh_po string in the comparator's tail (33 tap units over a foot of 16 units' length), five-level PMOS tree for WP, WN on tap 31 |
 | arcwake_comparator | spice/arcwake_comparator.spice | pair, ladder and stage |
 | arcwake_afe | spice/arcwake_afe.spice | the four blocks |
-| arcwake_trim | rtl/arcwake_trim.sv | five flip-flops loaded on TRIM_LD, reset to 10000b (doc/trim-register.md) |
+| arcwake_trim | rtl/arcwake_trim.sv | five flip-flops loaded on TRIM_LD, reset to 10000b by RST_N, which must be asserted after every power-up (doc/trim-register.md) |
 | arcwake_model | rtl/arcwake_model.sv | real-number model of arcwake_afe for Icarus Verilog (doc/model.md) |
 
 Every current is a whole number of unit devices (W 1, L 16) on VBP, VBPS or VBN, each carrying 0.5 nA at tt. The units on VBP are pfet_01v8_lvt, so that the cascodes on VBPC fit under them at slow. doc/comparator.md describes the comparator and the ladder, and doc/notes/ holds a short note on each design failure met so far.

@@ -25,7 +25,7 @@ An active low-pass envelope detector rectifies the carrier in a common-gate NMOS
 | DOUT | output | high while a carrier is present; at most one sky130_fd_sc_hd__inv_1 and 0.4 pF |
 | TRIM[4:0] | input | trim code, loaded on a rising TRIM_LD |
 | TRIM_LD | input | load strobe, 10 MHz at most, low when idle |
-| RST_N | input | asynchronous reset to the untrimmed code 10000b, active low |
+| RST_N | input | asynchronous reset to the untrimmed code 10000b, active low; must be asserted after every power-up, before DOUT is used |
 
 The analog top arcwake_afe (spice/arcwake_afe.spice) takes SEL[4:0] directly. The trim register (rtl/arcwake_trim.sv) sits beside it on the same supply, and its host timing is in doc/trim-register.md.
 
@@ -38,7 +38,7 @@ The analog top arcwake_afe (spice/arcwake_afe.spice) takes SEL[4:0] directly. Th
 | data rate | 1 kbit/s OOK; runs of up to 16 equal bits at every corner (model, with noise) |
 | C_ext | 47 nF X7R, ESR 50 mOhm, ESL 0.5 nH, insulation at least 3.7 GOhm at 70 C |
 | DOUT load | one sky130_fd_sc_hd__inv_1 and 0.4 pF |
-| trim code | 10000b after reset; a code is written once after power-up where the threshold must be moved |
+| trim code | 10000b once RST_N has been asserted after power-up; the register's flip-flops power up in any state. Where the threshold must be moved, a code is written after that reset |
 
 ## Application circuit
 

@@ -1,6 +1,6 @@
 # Trim register
 
-rtl/arcwake_trim.sv holds the threshold trim code. It is five flip-flops that load TRIM[4:0] on a rising TRIM_LD and drive SEL[4:0] into the ladder. RST_N low clears it at once to 10000b, the untrimmed code. TRIM_LD is its clock and only toggles while a host writes, so the register draws leakage alone in operation.
+rtl/arcwake_trim.sv holds the threshold trim code. It is five flip-flops that load TRIM[4:0] on a rising TRIM_LD and drive SEL[4:0] into the ladder. RST_N low clears it at once to 10000b, the untrimmed code. The flip-flops have no power-on reset and power up in any state, so RST_N must be asserted after every power-up. TRIM_LD is its clock and only toggles while a host writes, so the register draws leakage alone in operation.
 
 | port | direction | function |
 |---|---|---|
