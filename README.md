@@ -15,7 +15,7 @@ arcwake is a nanowatt 868 MHz OOK wake-up front end for SKY130. It turns a milli
 
 ## Results
 
-The figures below come from the CI run of commit 34b265b: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF OPEN, with 84 of 87 rows met and the three planted faults caught; the three rows missed are listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), and wakeup_check_code (84 a second at tt against 100 to 300) and wakeup_count (2.03 at tt against 0.2 to 2), where the noise bench's threshold search lands its comparator copy on a second operating state at code 29 (doc/notes/benches-noise-threshold-hold.md). doc/datasheet.md holds every row of that run at every corner with its source.
+The figures below come from the CI run of commit 34b265b: `.ci/run` on a clean clone, which ran the measurement tests and `signoff run` on each configuration in signoff/ at the three corners, with the detector and the comparator input pair extracted (capacitance only) and the bias block, the comparator stage and the ladder schematic with estimated wire loads. signoff/arcwake_detector.toml and signoff/arcwake_comp_pair.toml ended SIGNOFF PASS. signoff/arcwake.toml ended SIGNOFF OPEN, with 84 of 87 rows met and the three planted faults caught; the three rows missed are listed in signoff/pending: startup_dip (6.47 ms at slow against 5 ms), and wakeup_check_code (84 a second at tt against 100 to 300) and wakeup_count (2.03 at tt against 0.2 to 2), where the noise bench's threshold search lands its comparator copy on a second operating state at code 29 (doc/notes/benches-noise-threshold-hold.md). doc/datasheet.md holds every row of that run at every corner with its source. The second CI run of commit ce8c3e6 gave the same figure in every row at every corner (doc/datasheet_table.py, run on it, wrote a table identical to the datasheet's); the first was compared on its three missed rows alone, which were the same.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The run took 23.6 minutes on 8 cores and 133.7 core-minutes (user 132.8 and syst
 | delay | 2.0 | threshold ramp and two steps |
 | faults, flow, idle, settle, loop, bias, logic and the tests | under 3 each | |
 
-The CPU times vary from run to run with the machine's load: the CI run of commit 63c4d29 (which ended SIGNOFF FAIL only because two rows listed in signoff/pending passed there), with the same benches but for the noise bench's search, took 173.3 core-minutes and 31 minutes, the step bench 14.9 core-minutes in it against 8.0 here. The 17 ms packet is the longest single run, 11 CPU-minutes a corner in the slower of the two.
+The CPU times vary from run to run with the machine's load: the CI run of commit 63c4d29 (which ended SIGNOFF FAIL only because two rows listed in signoff/pending passed there), with the same benches but for the noise bench's search, took 173.3 core-minutes and 31 minutes, the step bench 14.9 core-minutes in it against 8.0 here. The 17 ms packet is the longest single run, 11 CPU-minutes a corner in the slower of the two. Two CI runs of commit ce8c3e6, whose benches and decks are those of commit fd2c921 (124.0 core-minutes), took 35.3 and 38.1 minutes and 202.9 and 216.0 core-minutes, above the plan's 200, and the 17 ms packet 12.7 minutes of wall time at tt in the second. In the same hour the step bench at tt took 193 s of CPU time alone on one thread (`signoff sim`), which points to the machine's speed, not the benches; at that speed a 2-core machine would need about 110 minutes of CI's 120 (an estimate, not run). The budget is listed in signoff/pending.
 
 ## Layout
 

@@ -24,3 +24,5 @@ The first cut of benches/noise_count.sp kept `.param` defaults for the code and 
 ## Result
 
 The CI run of commit 34b265b on a clean clone here took 23.6 minutes on 8 cores and 133.7 core-minutes, with signoff/arcwake.toml on six cores and each block configuration on one. The run of commit 63c4d29 before it, with the same split and benches, took 31 minutes and 173.3 core-minutes, because its supply-step runs started last and the machine was slower that hour (the step bench took 14.9 core-minutes there against 8.0). The README gives each bench's share. A 2-core machine running the configurations one after another needs about 67 to 87 minutes for the same work, within CI's 120; that was estimated from these figures, not run.
+
+Two later CI runs of commit ce8c3e6 on clean clones, with the benches and decks of commit fd2c921 (which took 124.0 core-minutes), took 202.9 and 216.0 core-minutes (35.3 and 38.1 minutes on 8 cores), above the plan's 200. The second of them gave every row's figure of the run of 34b265b unchanged. The step bench at tt took 193 s of CPU time alone on one thread in that hour (`signoff sim`), more than its average of 160 s a corner under CI's load in the run of 34b265b, which points to the machine's speed, not a change. The margin of 200 core-minutes does not cover that spread; cutting the benches' own cost (for one, fewer and longer R_fb segments than the detector layout's 32) is left for the whole-IP layout, and the budget stays listed in signoff/pending.
